@@ -1,0 +1,37 @@
+* Sources and loads shared by the whole-stage benches
+
+.include nextload.sp
+
+* references through 5 Ohm
+vrefp_source refp_source 0 0.8
+rrefp refp_source vrefp 5
+vrefn_source refn_source 0 0.4
+rrefn refn_source vrefn 5
+vcm_source cm_source 0 0.6
+rcm cm_source vcm 5
+vcmnext_source cmnext_source 0 0.6
+rcmnext cmnext_source vcmnext 5
+
+* clocks through 50 Ohm, 11.9 ns high at 50 % and 0.6 ns gaps
+vphi1 phi1_source 0 pulse(0 {vddd} 0 100p 100p 11.8n 25n)
+rphi1 phi1_source phi1 50
+vphi2 phi2_source 0 pulse(0 {vddd} 12.5n 100p 100p 11.8n 25n)
+rphi2 phi2_source phi2 50
+
+* stage input through 100 Ohm per side, steps written by each deck with alter
+vinp inp_source 0 pwl(0 0.6 1n 0.6)
+rinp inp_source vinp 100
+vinn inn_source 0 pwl(0 0.6 1n 0.6)
+rinn inn_source vinn 100
+
+* next stage: DAC level alternates between conversions, far plate opens at PHI2 fall
+vlevp levp_source 0 pulse(0 {vddd} 0 100p 100p 11.8n 50n)
+rlevp levp_source levp 50
+vlevn levn_source 0 pulse(0 {vddd} 25n 100p 100p 11.8n 50n)
+rlevn levn_source levn 50
+vfar far_source 0 pulse(0 {vddd} 0.2n 100p 100p 24.1n 25n)
+rfar far_source far 50
+vchargep voutp loadp 0
+vchargen voutn loadn 0
+xloadp vddd 0 loadp vrefp vrefn vcmnext phi2 levp levn far nextload
+xloadn vddd 0 loadn vrefp vrefn vcmnext phi2 levn levp far nextload

@@ -1,0 +1,125 @@
+MEGRA amplifier loop gain in the amplify phase
+
+.include ../spice/amp.sp
+
+* supplies through 1 Ohm, clocks held in the amplify phase
+vsupply_a supply_a 0 {vdd}
+rsupply_a supply_a vdda 1
+ven en 0 {vddd}
+vphi1 phi1 0 0
+vphi2 phi2 0 {vddd}
+vfast fast 0 0
+vcm_source cm_source 0 0.6
+rcm cm_source vcm 5
+
+* Differential loop: the amp with Cs = 400 fF and Cf = 200 fF per side and the
+* 400 fF next-stage load. The test voltage sits between each OTA output and its
+* Cf, where the output impedance is far below that of the feedback network.
+xamp vdda 0 en sumn sump outp outn vcm vcmi phi1 phi2 fast amp
+vdm_p fbp outp dc 0 ac 0
+vdm_n fbn outn dc 0 ac 0
+xcf_p fbp sump cap_cmim w=11.5u l=11.5u
+xcf_n fbn sumn cap_cmim w=11.5u l=11.5u
+xcs_p sump vcm cap_cmim w=16.3u l=16.3u
+xcs_n sumn vcm cap_cmim w=16.3u l=16.3u
+xload_p outp vcm cap_cmim w=16.3u l=16.3u
+xload_n outn vcm cap_cmim w=16.3u l=16.3u
+
+* Common-mode loop: the same three cells wired as in amp, broken at the OTA
+* outputs. The break sits ahead of the CMFB sense and of Cf, because the input
+* pair closes a second, positive CM path through Cf that must be inside the loop.
+xota vdda 0 sumn_cm sump_cm outp_cm outn_cm cmc_cm vbn_cm vbp_cm vcasn_cm vcasp_cm phi1 ota
+xcmfb vdda 0 senp senn vcm vctrl_cm cmc_cm phi1 phi2 fast cmfb
+xbias vdda 0 en vbn_cm vbp_cm vcasn_cm vcasp_cm vcmi_cm vctrl_cm bias
+vcm_p senp outp_cm dc 0 ac 0
+vcm_n senn outn_cm dc 0 ac 0
+xcf_pc senp sump_cm cap_cmim w=11.5u l=11.5u
+xcf_nc senn sumn_cm cap_cmim w=11.5u l=11.5u
+xcs_pc sump_cm vcm cap_cmim w=16.3u l=16.3u
+xcs_nc sumn_cm vcm cap_cmim w=16.3u l=16.3u
+xload_pc senp vcm cap_cmim w=16.3u l=16.3u
+xload_nc senn vcm cap_cmim w=16.3u l=16.3u
+
+* DC paths for nodes that only capacitors and gates touch, noiseless. Gate
+* leakage of the input pair and of the CMFB switches reaches 1 nA at 27 C, so
+* the resistors are only 10 MOhm and 1 MOhm. The refresh capacitors hold each
+* sense capacitor at VCM - VCTRL, so CMC gets its DC level from each output
+* shifted by that much, and its resistors carry the same CM signal as the
+* sense capacitors.
+rdc_sump sump vcmi 1e7 noisy=0
+rdc_sumn sumn vcmi 1e7 noisy=0
+rdc_sump_cm sump_cm vcmi_cm 1e7 noisy=0
+rdc_sumn_cm sumn_cm vcmi_cm 1e7 noisy=0
+eshift_p shift_p fbp xamp.vctrl vcm 1
+eshift_n shift_n fbn xamp.vctrl vcm 1
+rdc_cmc_p shift_p xamp.cmc 1e6 noisy=0
+rdc_cmc_n shift_n xamp.cmc 1e6 noisy=0
+eshift_pc shift_pc senp vctrl_cm vcm 1
+eshift_nc shift_nc senn vctrl_cm vcm 1
+rdc_cmc_pc shift_pc cmc_cm 1e6 noisy=0
+rdc_cmc_nc shift_nc cmc_cm 1e6 noisy=0
+
+.control
+set num_threads=1
+save outp outn fbp fbn sump sumn vcm outp_cm outn_cm senp senn
+op
+let out_cm_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+let out_cm_mv_cm = ((v(outp_cm) + v(outn_cm)) / 2 - v(vcm)) * 1e3
+echo "out_cm_mv = $&out_cm_mv"
+echo "operating point: output CM of the CM-loop copy $&out_cm_mv_cm mV from VCM"
+
+if abs(out_cm_mv) > 30
+  echo "operating point off by more than 30 mV, no loop figures"
+else
+
+  * differential loop
+  alter vdm_p acmag=0.5
+  alter vdm_n acmag=0.5
+  alter vdm_n acphase=180
+  ac dec 40 1k 10g
+  let loop = -(v(outp) - v(outn)) / (v(fbp) - v(fbn))
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let ota_db = db(v(outp) - v(outn)) - db(v(sumn) - v(sump))
+  meas ac dc_gain find ota_db at=1k
+  meas ac crossing when loop_db=0
+  meas ac crossing_deg find loop_deg when loop_db=0
+  if crossing > 0
+    let pm = crossing_deg + 180
+    if pm > 180
+      let pm = pm - 360
+    end
+    let ugf_mhz = crossing / 1e6
+    echo "dc_gain_db = $&dc_gain"
+    echo "phase_margin_deg = $&pm"
+    echo "ugf_mhz = $&ugf_mhz"
+  else
+    echo "differential loop: no crossing found"
+  end
+
+  * common-mode loop
+  alter vdm_p acmag=0
+  alter vdm_n acmag=0
+  alter vcm_p acmag=1
+  alter vcm_n acmag=1
+  ac dec 40 1k 10g
+  let cm_loop = -(v(outp_cm) + v(outn_cm)) / (v(senp) + v(senn))
+  let cm_loop_db = db(cm_loop)
+  let cm_loop_deg = 180 / pi * cph(cm_loop)
+  meas ac cm_crossing when cm_loop_db=0
+  meas ac cm_crossing_deg find cm_loop_deg when cm_loop_db=0
+  if cm_crossing > 0
+    let cm_pm = cm_crossing_deg + 180
+    if cm_pm > 180
+      let cm_pm = cm_pm - 360
+    end
+    let cm_ugf_mhz = cm_crossing / 1e6
+    echo "cm_phase_margin_deg = $&cm_pm"
+    echo "cm_ugf_mhz = $&cm_ugf_mhz"
+  else
+    echo "common-mode loop: no crossing found"
+  end
+end
+shell sh $ROOT/tools/cpu_seconds.sh
+.endc
+.end

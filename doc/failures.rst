@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each failure met while building the stage, with its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Every logic output sat at the bridge's unknown level (VDDD/2) whenever its
+       comparator input was high.
+     - SPICE node names are not case sensitive, so the bridge's analog input ``A0``
+       and its digital output ``a0`` were one node.
+     - The digital nodes inside ``spice/logic.sp`` carry an ``l_`` prefix.
+   * - The CMFB fast start ended after one clock instead of two.
+     - The input bridge had separate low and high thresholds, so every PHI1 edge went
+       0, X, 1 in the logic, and Verilog counts 0 to X and X to 1 as two rising edges.
+     - One threshold at VDDD/2 for every input bridge.
+   * - OTA gain was 62 dB at the slow hot corner.
+     - Cascodes and folding sources sat in triode, and short devices had little output resistance.
+     - Longer devices (0.5 to 1 um), a higher VCASP, and cascode biases from replica stacks in the bias cell.
+   * - The first CMFB arrangement gave positive common-mode feedback.
+     - CMC on the first stage's sinks, followed by the inverting second stage.
+     - CMC drives a PMOS mirror (MCM into MCD) that feeds small sources at the folding nodes, so one loop sets both stages.
+   * - A common-mode pole near 40 MHz.
+     - About 1 pF of gate on the mirror node, with long CMC-controlled sources.
+     - Short M3C devices behind a 2:1 mirror.
+   * - The AC operating point latched, or the summing nodes moved by 0.1 to 0.2 V.
+     - Gate leakage of up to 1 nA through DC paths of 10 GOhm and more.
+     - 10 MOhm on the summing nodes, and a 1 MOhm path from each output, shifted by VCM - VCTRL, to CMC.
+   * - The common-mode loop gain came out inverted when the loop was broken in the CMFB path.
+     - The input pair and Cf close a second, positive common-mode path that then sat outside the break.
+     - The CM loop is broken at the OTA outputs, ahead of the CMFB and Cf.
+   * - A common-mode resonance near 750 kHz, with 46 to 50 degrees of margin.
+     - The output common mode coupled into shared bias lines (VBN through the sinks' Cgd, VBP, VCASP).
+     - A local VBN2 for the output sinks, and 0.5 pF of decoupling on VBN, VBP, VCASP and VCASN.
+   * - The fast start could not hold the outputs.
+     - Small switches fought the OTA's second stage.
+     - The sense capacitors are cut off from the outputs by series switches while FAST is high.
+   * - The bias took about 120 ns to start.
+     - 10 uA diodes charged picofarads of gate.
+     - A 25 uA core, shorter folding sources and a stronger start-up device. The reference still overshoots by about 30 %.
+   * - The previous residue stayed in the next one at 3.5 % (7 mV).
+     - The PHI1 reset switch of the first-stage outputs, at L = 0.13 um, barely conducts near mid-supply at 1.08 V and -40 C.
+     - A 10/0.5 NMOS and PMOS pair.
+   * - Common-mode margin of 53 degrees at the slow cold corner.
+     - CMFB switches at L = 0.13 um were too resistive.
+     - L = 0.5 um, 3 and 6 um wide, in the CM-loop path.
+   * - A 44 mV common-mode offset at the slow cold corner.
+     - Charge injection into CMC from the PHI2 switches.
+     - Those two switches reduced to 1 and 2 um (+25 mV left).
+   * - VCMI reached 0.81 V.
+     - An rppd source resistor in the VCMI branch.
+     - A diode (MRT) in its place.
+   * - The MDAC operating point came out as NaN in its own testbench.
+     - With PHI1 low at t = 0 every plate floated, and the testbench amplifier had no DC reference.
+     - PHI1 starts high and the testbench amplifier is reset during PHI1.
+   * - A residue error of 0.36 mV that followed the input.
+     - Charge injected when the summing nodes are released splits by the input switches' resistance, which differs between the P and N sides, and a short between the summing nodes made it worse.
+     - No summing-node short, a 12 um PHI1 buffer, and 160 um input switches. The error is now 10 to 190 uV.
+   * - Summing nodes stuck 100 mV from VCMI at the slow cold corner.
+     - The kit's PMOS model loses its current on a single finger wider than about 15 um (21 nA against 4.5 uA for 30 um in six fingers, slow corner, -40 C).
+     - No finger is wider than 10 um, and the MDAC keeps them at 5 um.
+   * - The Cf output plate was left 10 to 28 mV from VCM at the slow cold corner.
+     - A 4 um transmission gate is too weak at mid-rail at -40 C.
+     - 40 um.
+   * - PHI1D came 202 ps after PHI1 at typical.
+     - An under-driven delay chain.
+     - A fan-out-of-two chain, now 163 ps.
+   * - Bottom plates opened 541 ps after PHI1 at typical, close to PHI2.
+     - The drivers were too weak for about 1 pF of switch gates.
+     - A tapered driver (8, 32, 96, 128 um), now 366 ps.
+   * - A DAC plate settled in 3.4 ns at the slow cold corner.
+     - 10 and 20 um DAC switches.
+     - 20 and 40 um switches and a 4 um NAND.

@@ -1,0 +1,7 @@
+* Four comparators, one per decision level
+.subckt subadc VDDD VSS INP INN R3P R3N R2P R2N R1P R1N R0P R0N PHI1D A3 A2 A1 A0 K3 K2 K1 K0
+xc3 VDDD VSS INP INN R3P R3N PHI1D A3 K3 comparator
+xc2 VDDD VSS INP INN R2P R2N PHI1D A2 K2 comparator
+xc1 VDDD VSS INP INN R1P R1N PHI1D A1 K1 comparator
+xc0 VDDD VSS INP INN R0P R0N PHI1D A0 K0 comparator
+.ends subadc

@@ -1,0 +1,12 @@
+#!/bin/sh
+# CPU time of the ngspice run that called this, printed as a bench figure
+pid=$$
+while [ "$pid" -gt 1 ]; do
+  if [ "$(cat /proc/"$pid"/comm)" = ngspice ]; then
+    awk -v tick="$(getconf CLK_TCK)" '{ printf "cpu_s = %.1f\n", ($14 + $15) / tick }' /proc/"$pid"/stat
+    exit 0
+  fi
+  pid=$(awk '{ print $4 }' /proc/"$pid"/stat)
+done
+echo "cpu_seconds: no ngspice process above $$" >&2
+exit 1
