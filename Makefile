@@ -5,7 +5,7 @@ CONFIG := signoff/megra.toml
 RECORDED := benches/recorded.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample ci-time plots clean
+.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample ci-time plots results clean
 
 all: netlists rtl
 
@@ -24,6 +24,7 @@ build/rtl/megra_logic.vvp: rtl/megra_logic.sv
 	iverilog -g2012 -o $@ $<
 
 test: all
+	python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
 # main job: the stage's ramp at one corner
@@ -45,8 +46,14 @@ mdac-sample: all
 ci-time:
 	python3 tools/cpu_times.py build/signoff/megra
 
+# datasheet plot and results table from the last sign-off run
+RUN ?= build/signoff/megra
 plots:
-	python3 tools/plot_ramp.py build/signoff/megra.sim.ramp/spec/ramp/$(CORNER)/conversions.txt doc/ramp.png
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 tools/plot_ramp.py $(RUN)/spec/ramp/$(CORNER)/conversions.txt doc/ramp.png
+
+results:
+	python3 tools/results_table.py $(RUN)/spec/values.csv signoff/megra.limits.toml
 
 clean:
 	rm -rf build

@@ -29,7 +29,8 @@ xdut vdda vddd 0 vinp vinn voutp voutn vrefp vrefn vcm phi1 phi2 en d2 d1 d0
 + r3p r3n r2p r2n r1p r1n r0p r0n megra_core
 
 .control
-let warmup = 4
+* warm-up outlasts the 200 ns that the output common mode may take after enable
+let warmup = 9
 let count = 11
 let between = 2
 let total = warmup + count + between + count

@@ -16,7 +16,8 @@ ren en_source en 50
 xdut vdda vddd 0 vinp vinn voutp voutn vrefp vrefn vcm phi1 phi2 en d2 d1 d0 megra
 
 .control
-let warmup = 4
+* warm-up outlasts the 200 ns that the output common mode may take after enable
+let warmup = 9
 let count = 32
 let total = warmup + count
 let period = 25e-9

@@ -76,3 +76,9 @@ Each failure met while building the stage, with its cause and its fix.
    * - A DAC plate settled in 3.4 ns at the slow cold corner.
      - 10 and 20 um DAC switches.
      - 20 and 40 um switches and a 4 um NAND.
+   * - The output code D was wrong in up to half the conversions at the slow hot and fast corners, while the residue, and so the DAC selects, were right.
+     - The code came straight from the comparator latches, so it glitched as the four latches flipped a few picoseconds apart. The co-simulation drops an output change that arrives while an earlier change of the same bit is still inside its 400 ps output delay, so a glitch could leave a bit at its intermediate value.
+     - D is registered when the last comparator reports done, so it changes once a conversion. The selects were already gated by the same done signal.
+   * - No operating point at the slow cold corner in any whole-stage bench.
+     - With PHI1 and the load clocks low at t = 0 every sampling plate, summing node and load plate floats, and at -40 C the switches' leakage no longer defines them.
+     - The benches start PHI1 and the load's switches high, so every plate has a DC path at the operating point.

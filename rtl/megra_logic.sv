@@ -5,6 +5,8 @@
 // output code come from the corrected thermometer code, so they always agree.
 // Selects stay cleared until every comparator reports a finished decision,
 // which also covers the reset phase, so a DAC switch never closes on a stale code.
+// The output code is registered when the last comparator finishes, so it changes
+// once a conversion and holds until the next decision.
 module megra_logic (
   input  logic [9:0] din,
   output logic [9:0] dout
@@ -45,10 +47,19 @@ module megra_logic (
   assign select[4] = decided & (code[1] ^  code[3]);
   assign select[5] = decided & ~code[1] & ~code[3];
 
-  // output code D + 2
+  // output code D + 2, registered so that the comparators' staggered edges never
+  // reach the output as glitches shorter than the output delay
   logic [2:0] ones;
+  logic [2:0] result;
 
   assign ones = {2'b00, code[0]} + {2'b00, code[1]} + {2'b00, code[2]} + {2'b00, code[3]};
+
+  always_ff @(posedge decided or negedge enable) begin
+    if (!enable)
+      result <= 3'd2;
+    else
+      result <= ones;
+  end
 
   // CMFB fast start, held for two clocks after enable
   logic [1:0] count;
@@ -60,6 +71,6 @@ module megra_logic (
       count <= count + 2'd1;
   end
 
-  assign dout = {count != 2'd2, ones, select};
+  assign dout = {count != 2'd2, result, select};
 
 endmodule

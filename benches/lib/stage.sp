@@ -12,8 +12,9 @@ rcm cm_source vcm 5
 vcmnext_source cmnext_source 0 0.6
 rcmnext cmnext_source vcmnext 5
 
-* clocks through 50 Ohm, 11.9 ns high at 50 % and 0.6 ns gaps
-vphi1 phi1_source 0 pulse(0 {vddd} 0 100p 100p 11.8n 25n)
+* clocks through 50 Ohm, 11.9 ns high at 50 % and 0.6 ns gaps. PHI1 and the
+* load's switches start high, so every plate has a DC path at the operating point.
+vphi1 phi1_source 0 pulse({vddd} 0 11.9n 100p 100p 13.0n 25n)
 rphi1 phi1_source phi1 50
 vphi2 phi2_source 0 pulse(0 {vddd} 12.5n 100p 100p 11.8n 25n)
 rphi2 phi2_source phi2 50
@@ -25,11 +26,11 @@ vinn inn_source 0 pwl(0 0.6 1n 0.6)
 rinn inn_source vinn 100
 
 * next stage: DAC level alternates between conversions, far plate opens at PHI2 fall
-vlevp levp_source 0 pulse(0 {vddd} 0 100p 100p 11.8n 50n)
+vlevp levp_source 0 pulse({vddd} 0 11.9n 100p 100p 38.0n 50n)
 rlevp levp_source levp 50
 vlevn levn_source 0 pulse(0 {vddd} 25n 100p 100p 11.8n 50n)
 rlevn levn_source levn 50
-vfar far_source 0 pulse(0 {vddd} 0.2n 100p 100p 24.1n 25n)
+vfar far_source 0 pulse({vddd} 0 24.4n 100p 100p 0.7n 25n)
 rfar far_source far 50
 vchargep voutp loadp 0
 vchargen voutn loadn 0

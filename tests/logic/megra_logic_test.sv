@@ -28,33 +28,40 @@ module megra_logic_test;
   endfunction
 
   initial begin
-    integer pattern, ready, ones, half_a, half_b;
+    integer pattern, ready, ones, half_a, half_b, previous;
     logic [3:0] code;
 
-    // decode, selects and code
+    // decode, selects and code: every pattern, reached through every partial done
     din = '0;
+    #1;
+    expect_equal(dout[8:6], 2, "code after reset");
+    din[8] = 1'b1;
+    previous = 2;
     for (pattern = 0; pattern < 16; pattern++) begin
       for (ready = 0; ready < 16; ready++) begin
         din = {1'b0, 1'b1, ready[3:0], pattern[3:0]};
         #1;
-        for (int k = 0; k < 4; k++) code[k] = corrected(pattern[3:0], k);
-        ones = code[0] + code[1] + code[2] + code[3];
-        half_a = code[0] + code[2] - 1;
-        half_b = code[1] + code[3] - 1;
-        expect_equal(dout[8:6], ones, "D + 2");
-        if (ready == 15) begin
-          expect_equal(dout[2:0], half_a == 1 ? 3'b001 : half_a == 0 ? 3'b010 : 3'b100, "half A select");
-          expect_equal(dout[5:3], half_b == 1 ? 3'b001 : half_b == 0 ? 3'b010 : 3'b100, "half B select");
-          expect_equal(half_a + half_b, ones - 2, "DAC level equals D");
-        end else begin
+        if (ready != 15) begin
           expect_equal(dout[5:0], 0, "selects cleared before every comparator is done");
+          expect_equal(dout[8:6], previous, "code held until every comparator is done");
         end
       end
+      for (int k = 0; k < 4; k++) code[k] = corrected(pattern[3:0], k);
+      ones = code[0] + code[1] + code[2] + code[3];
+      half_a = code[0] + code[2] - 1;
+      half_b = code[1] + code[3] - 1;
+      expect_equal(dout[8:6], ones, "D + 2");
+      expect_equal(dout[2:0], half_a == 1 ? 3'b001 : half_a == 0 ? 3'b010 : 3'b100, "half A select");
+      expect_equal(dout[5:3], half_b == 1 ? 3'b001 : half_b == 0 ? 3'b010 : 3'b100, "half B select");
+      expect_equal(half_a + half_b, ones - 2, "DAC level equals D");
+      previous = ones;
     end
 
     // thermometer codes pass unchanged
     for (ones = 0; ones <= 4; ones++) begin
-      din = {1'b0, 1'b1, 4'b1111, 4'((1 << ones) - 1)};
+      din = {1'b0, 1'b1, 4'b0000, 4'((1 << ones) - 1)};
+      #1;
+      din[7:4] = 4'b1111;
       #1;
       expect_equal(dout[8:6], ones, "thermometer code");
     end
