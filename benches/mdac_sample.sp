@@ -43,16 +43,9 @@ x1 vddd 0 vinp vinn vrefp vrefn vcm vcmi phi1 phi2 sap saz san sbp sbz sbn sump 
 * four comparator clock inputs and their wire
 cphi1d phi1d 0 50f
 
-* one-pole amplifier of the bench in place of the OTA, 700 MHz GBW, gain 1e5
-gamp 0 amp sump sumn 4.4m
-camp amp 0 1p
-ramp amp 0 22.7meg
-* reset in phi1, as the OTA outputs are shorted then
-samp amp 0 phi1 0 hold
-eop outp_drive vcm_source amp 0 -0.5
-eon outn_drive vcm_source amp 0 0.5
-rop outp_drive voutp 100
-ron outn_drive voutn 100
+* outputs loaded as by the next stage, loop left open: the residue bench closes it with the real OTA
+rop voutp vcm_source 1meg
+ron voutn vcm_source 1meg
 cloadp voutp vcm_source 400f
 cloadn voutn vcm_source 400f
 
@@ -71,9 +64,8 @@ vsel2 select2_source 0 pwl(0 0 14.5n 0 14.6n {vddd} 26.5n {vddd} 26.6n 0 39.5n 0
 rsel2 select2_source select2 50
 x2 vddd2 0 vinp2 vinn2 vrefp vrefn vcm vcmi phi1b phi2b select2 0 0 0 0 select2 sump2 sumn2 voutp2 voutn2 phi1d2 mdac
 cphi1d2 phi1d2 0 50f
-shp sump2 vcmi phi2b 0 hold
-shn sumn2 vcmi phi2b 0 hold
-.model hold sw vt={vddd/2} vh=0 ron=10 roff=1e12
+rhp sump2 vcmi 1k
+rhn sumn2 vcmi 1k
 rop2 voutp2 vcm_source 1meg
 ron2 voutn2 vcm_source 1meg
 cop2 voutp2 vcm_source 400f
@@ -94,8 +86,6 @@ if supply = 0
 end
 let half = supply/2
 compose input_plan values 0.60 0.30 0.90 0.55 0.45 0.65 0.75 0.60
-* D + 2, since compose reads a minus sign as a subtraction
-compose code_plan values 2 0 4 1 1 3 3 2
 
 * phi1d delay, both edges of the fourth period
 let phi1d_rise = -1
@@ -155,26 +145,16 @@ if tau_count > 0
   echo "sample_steps = $&tau_count"
 end
 
-* summing node at the end of phi1, and the residue against 2 Vin - D Vref
-let residue = v(voutp) - v(voutn)
+* summing node at the end of phi1
 let sum_offset = v(sump) - v(vcmi)
-let residue_worst = 0
 let sum_worst = 0
 let checked = 0
 let k = 1
 while k < 8
   let t_hold = k*25e-9 + 12.9e-9
-  let t_residue = k*25e-9 + 25.3e-9
   let sum_error = -10
-  let final = -10
   meas tran sum_error find sum_offset at=$&t_hold
-  meas tran final find residue at=$&t_residue
-  if sum_error > -10 & final > -10
-    let ideal = 2*(2*input_plan[k] - 1.2) - 0.4*(code_plan[k] - 2)
-    let error = abs(final - ideal)
-    if error > residue_worst
-      let residue_worst = error
-    end
+  if sum_error > -10
     if abs(sum_error) > sum_worst
       let sum_worst = abs(sum_error)
     end
@@ -182,10 +162,8 @@ while k < 8
   end
   let k = k + 1
 end
-let residue_uv = residue_worst*1e6
 let sum_uv = sum_worst*1e6
 if checked = 7
-  echo "residue_error_uv = $&residue_uv"
   echo "sum_node_error_uv = $&sum_uv"
 end
 
