@@ -64,8 +64,8 @@ vsel2 select2_source 0 pwl(0 0 14.5n 0 14.6n {vddd} 26.5n {vddd} 26.6n 0 39.5n 0
 rsel2 select2_source select2 50
 x2 vddd2 0 vinp2 vinn2 vrefp vrefn vcm vcmi phi1b phi2b select2 0 0 0 0 select2 sump2 sumn2 voutp2 voutn2 phi1d2 mdac
 cphi1d2 phi1d2 0 50f
-rhp sump2 vcmi 1k
-rhn sumn2 vcmi 1k
+rhp sump2 vcmi 10
+rhn sumn2 vcmi 10
 rop2 voutp2 vcm_source 1meg
 ron2 voutn2 vcm_source 1meg
 cop2 voutp2 vcm_source 400f

@@ -82,3 +82,9 @@ Each failure met while building the stage, with its cause and its fix.
    * - No operating point at the slow cold corner in any whole-stage bench.
      - With PHI1 and the load clocks low at t = 0 every sampling plate, summing node and load plate floats, and at -40 C the switches' leakage no longer defines them.
      - The benches start PHI1 and the load's switches high, so every plate has a DC path at the operating point.
+   * - Input-referred noise of 332 uV rms at typical (amplify phase 275 uV) against 250 uV.
+     - Folding sources (27 % of the output noise), the input pair (23 %), the CMFB-controlled sources (11 %) and 1/f noise (38 % in all), with Cc at 0.59 pF. The MDAC switches give about 121 uV input-referred at 85 C, about half of it junction leakage noise integrated from 1 kHz, which the reset every period removes in the real circuit.
+     - Input pair 180/0.3 at 500 uA, folding sources 310/1, Cc 0.91 pF, OTA at 2.94 mW. Now 284 uV at typical and 319 uV at the slow hot corner, still over the limit.
+   * - The output common mode needs 224 to 399 ns after enable against 200 ns.
+     - The bias takes about 80 ns to charge the several picofarads of gate on the OTA's bias lines, so the outputs sit at VDDA while FAST is high, and the start-up device overshoots the core current by 2x, which VCTRL follows.
+     - Not fixed. A 4x bias core settles in 74 ns at typical but takes the CM phase margin to 53.8 degrees at the slow cold corner, and the slow hot corner still needs 262 ns.
