@@ -56,4 +56,46 @@ MDAC sampling
 ``make mdac-sample`` runs ``benches/mdac_sample.sp`` on the MDAC cell alone at
 every corner, with the summing nodes and outputs held by the bench.
 
-MDAC_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_85C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+     - Target
+   * - sampling time constant, worst plate (``sample_tau_ns``)
+     - 0.25 ns
+     - 0.37 ns
+     - 0.52 ns
+     - 0.22 ns
+     - 1 ns at 1.08 V, met
+   * - PHI1D after PHI1, later edge (``phi1d_delay_ps``)
+     - 164 ps
+     - 244 ps
+     - 244 ps
+     - 117 ps
+     - 120 to 200 ps at typical, 80 ps at least when fast, met
+   * - DAC plate from 0.3 V to VREFP within 0.1 mV (``dac_settle_ns``)
+     - 1.35 ns
+     - 1.72 ns
+     - 1.86 ns
+     - 1.05 ns
+     - about 3 ns, met
+   * - summing node at the end of PHI1 (``sum_node_error_uv``)
+     - 0.01 uV
+     - 0.02 uV
+     - 0.005 uV
+     - 0.01 uV
+     - settled, met
+   * - drivers and delay chain at 40 MHz (``power_uw``)
+     - 200 uW
+     - 155 uW
+     - 156 uW
+     - 255 uW
+     - 400 uW at typical, met
+
+The MDAC's share of the residue error (charge injection and feedthrough) is not
+measured on its own here. The residue bench measures the whole stage, where the
+largest error at any corner is 0.40 mV.

@@ -149,4 +149,4 @@ The project needs `signoff` (read `signoff help`), which runs every bench at eve
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | tests/ | tests of the measurement scripts and the logic |
 | tools/ | CPU-time log and the ramp plot |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, runs recorded outside CI |
