@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases
+The architecture was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. Each fault below comes with the case that shows
 it, its severity, what changed, and the test or run that covers it in this
 repository. Where a cover is not built yet, the table says so, and the part is
@@ -117,7 +117,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan and the specification.
+These cases were found by reading the architecture and the specification.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ These cases were found by reading the plan and the specification.
      - Covered by
    * - S1
      - Vin = +0.6 V, D = 2, ideal residue exactly +Vref. An OTA offset reaches the
-       residue times 1/beta, and past 20 mV there (2 sigma of the plan's 10 mV) the
+       residue times 1/beta, and past 20 mV there (2 sigma of the 10 mV first budgeted) the
        residue leaves 1.05 Vref where no redundancy is left.
      - corrupts later stages on about 1 part in 22
      - Target an OTA offset of at most 6 mV sigma at the residue (about 1.8 mV at the
