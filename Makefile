@@ -42,7 +42,7 @@ mdac-sample: all
 	for corner in typ_1p20V_27C slow_1p08V_85C slow_1p08V_m40C fast_1p32V_m40C; do \
 	  signoff sim $(RECORDED) mdac_sample --corner $$corner || exit 1; done
 
-# ngspice analysis time of every bench run of the last sign-off, and the CI time it projects
+# CPU time of every bench run of the last sign-off, and the CI time it projects
 ci-time:
 	python3 tools/cpu_times.py build/signoff/megra
 

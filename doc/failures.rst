@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each failure met while building the stage, with its cause and its fix.
+Each failure met while building the stage, with its cause and its fix. The figures
+are from the schematic, from one bench at one corner (``signoff sim``) while the
+block was designed, so they describe the circuit as it was then. The figures of the
+current design are in the README, from the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +63,7 @@ Each failure met while building the stage, with its cause and its fix.
      - PHI1 starts high and the testbench amplifier is reset during PHI1.
    * - A residue error of 0.36 mV that followed the input.
      - Charge injected when the summing nodes are released splits by the input switches' resistance, which differs between the P and N sides, and a short between the summing nodes made it worse.
-     - No summing-node short, a 12 um PHI1 buffer, and 160 um input switches. The error is now 10 to 190 uV.
+     - No summing-node short, a 12 um PHI1 buffer, and 160 um input switches. The error fell to 10 to 190 uV in an MDAC testbench that used a stand-in amplifier, since removed. The whole-stage residue bench now covers it.
    * - Summing nodes stuck 100 mV from VCMI at the slow cold corner.
      - The kit's PMOS model loses its current on a single finger wider than about 15 um (21 nA against 4.5 uA for 30 um in six fingers, slow corner, -40 C).
      - No finger is wider than 10 um, and the MDAC keeps them at 5 um.
@@ -88,3 +91,39 @@ Each failure met while building the stage, with its cause and its fix.
    * - The output common mode needs 224 to 399 ns after enable against 200 ns.
      - The bias takes about 80 ns to charge the several picofarads of gate on the OTA's bias lines, so the outputs sit at VDDA while FAST is high, and the start-up device overshoots the core current by 2x, which VCTRL follows.
      - Not fixed. A 4x bias core settles in 74 ns at typical but takes the CM phase margin to 53.8 degrees at the slow cold corner, and the slow hot corner still needs 262 ns.
+   * - The comparator's level moved by tens of millivolts with the input common mode at the outer levels.
+     - Grounded-source pairs: the transconductance at a 0.45 V gate differs from that at 0.75 V.
+     - A static preamplifier with balanced pairs (INP with REFP, REFN with INN), each on its own current-source tail.
+   * - Clocked current-source tails made the comparator too slow.
+     - Too little current per micron at a 0.45 V gate at the slow cold corner.
+     - The preamplifier is static.
+   * - A level shift of 5.8 mV over 30 mV of common mode.
+     - The two tails' drains sit 0.26 V apart, and their drain sensitivity gave 20 % different currents.
+     - Tails 80/4 um with 5 kOhm degeneration, now 3.3 mV.
+   * - A latch with the input devices in parallel drew about 100 uA after the decision.
+     - A static path through the input devices once regenerated.
+     - Dropped.
+   * - A cross-coupled NMOS pair from the outputs to the tail reached 0.52 ns at the slow cold corner but decided against a 2 mV input at typical.
+     - The outputs collapsed before the input signal arrived through the integration nodes.
+     - Removed.
+   * - The trip point at typical was 15 mV off, with hysteresis.
+     - The NAND SR latch loaded the StrongARM outputs with a capacitance that depends on Q.
+     - Two inverters on each side between the latch and the SR latch.
+   * - DONE rose 4 ps before Q at typical.
+     - The DONE chain was too short.
+     - Two more inverters in the DONE chain.
+   * - The comparator decides in 1.18 ns at the slow cold corner against the 0.5 ns target.
+     - The latch regenerates near 0.55 V, where both its NMOS and PMOS are at threshold.
+     - Not fixed. Shorter latch NMOS (0.2 um) and larger devices reached 0.79 ns in a variant, not kept. Listed as comparator_decision.
+   * - The output common mode fell 42 mV below VCM at the slow cold corner after the noise resize.
+     - Long fixed folding sources track the 0.5 um bias diode loosely and left the CMFB sources too little range.
+     - Shorter M3, with M3C, MCD and MCM scaled so the CMFB sources carry about 17 % of the folding current.
+   * - The CM phase margin dropped to 56 degrees.
+     - M3C and MCD at L = 0.5 um loaded the mirror node.
+     - Back to L = 0.25 um, now 61.4 degrees or more.
+   * - The loop unity-gain frequency fell to 118 MHz with 78 degrees of margin after the input pair grew.
+     - Cc was scaled by the full gm1 ratio, while the larger input pair's Cgs lowers beta.
+     - Cc 0.91 pF and Rz 358 Ohm.
+   * - Tying CMC to the outputs during the fast start left -39 mV of CM error at 300 ns.
+     - The bias is not up while FAST is high, so the tied loop does nothing.
+     - Dropped, not kept in the cells.

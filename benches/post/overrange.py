@@ -13,7 +13,7 @@ def expected_code(vin, shift):
 
 def report(folder):
     rows = stage.read(folder / "conversions.txt", COLUMNS)
-    records = stage.conversions(folder / "conversions.txt", COLUMNS)
+    records = stage.from_rows(rows)
     wrong = sum(1 for row, record in zip(rows, records) if record.code != expected_code(row["vin"], row["shift"]))
     yield "code_errors", wrong
     yield "residue_max_vref", stage.largest_residue(records)

@@ -71,11 +71,12 @@ def read(path, columns=COLUMNS):
     return rows
 
 
+def from_rows(rows):
+    return [Conversion(int(row["k"]), row["vin"], row["vres"], (row["d2"], row["d1"], row["d0"]), row["vddd"]) for row in rows]
+
+
 def conversions(path, columns=COLUMNS):
-    return [
-        Conversion(int(row["k"]), row["vin"], row["vres"], (row["d2"], row["d1"], row["d0"]), row["vddd"])
-        for row in read(path, columns)
-    ]
+    return from_rows(read(path, columns))
 
 
 def code_errors(records):

@@ -15,7 +15,7 @@ def residue_shift(quiet, toned):
 
 def report(folder):
     rows = stage.read(folder / "conversions.txt", COLUMNS)
-    records = stage.conversions(folder / "conversions.txt", COLUMNS)
+    records = stage.from_rows(rows)
     if len({record.code for record in records}) != 1:
         raise stage.RecordError("the held input did not give one code throughout")
     quiet = [record.vres for row, record in zip(rows, records) if row["tone"] == 0]
