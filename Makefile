@@ -5,7 +5,7 @@ CONFIG := signoff/megra.toml
 RECORDED := benches/recorded.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample ci-time plots results clean
+.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample stretched crossings mismatch ci-time plots results clean
 
 all: netlists rtl
 
@@ -41,6 +41,43 @@ comparator-cm: all
 mdac-sample: all
 	for corner in typ_1p20V_27C slow_1p08V_85C slow_1p08V_m40C fast_1p32V_m40C; do \
 	  signoff sim $(RECORDED) mdac_sample --corner $$corner || exit 1; done
+
+stretched: all
+	signoff sim $(RECORDED) residue_stretched --corner slow_1p08V_85C
+
+# each block's shortest bench and the whole stage's residue bench at the crossings,
+# one bench a job (make -j4 crossings), corners in turn because they share a run folder
+CROSSINGS := fast_1p08V_85C slow_1p08V_85C_bcs fast_1p32V_m40C_wcs
+CROSSING_BENCHES := ota_ac noise startup cm_settle comparator mdac_sample residue
+crossings: $(patsubst %,crossing-%,$(CROSSING_BENCHES))
+
+crossing-%: all
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1 \
+	    || echo "$* at $$corner: signoff sim exited $$?" >> build/crossings/$*.$$corner.log; \
+	done
+	@grep -h '^$* \|^row \|exited' build/crossings/$*.*.log
+
+# 30 mismatch samples of the residue bench: every device, capacitors alone, MOS alone.
+# The kit draws a device's mismatch only where its mm_ok is 1, so each partial run
+# gets netlists with mm_ok=0 on the other kinds (resistors in both). The bench's own
+# load keeps its mismatch in every run.
+MISMATCH_CORNER ?= typ_1p20V_27C
+mismatch: mismatch-all mismatch-caps mismatch-mos
+
+mismatch-all: all
+	signoff sim benches/mismatch.toml residue --corner $(MISMATCH_CORNER) --samples 30 -j 4 --out build/mismatch/all
+
+mismatch-caps: all
+	@mkdir -p build/mismatch-caps
+	for cell in $(CELLS); do sed -E 's/^(X\S+ .* (sg13_lv_[np]mos|rppd) .*)$$/\1 mm_ok=0/' build/netlist/$$cell.spice > build/mismatch-caps/$$cell.spice; done
+	signoff sim benches/mismatch.toml residue -D devices=mismatch-caps --corner $(MISMATCH_CORNER) --samples 30 -j 4 --out build/mismatch/caps
+
+mismatch-mos: all
+	@mkdir -p build/mismatch-mos
+	for cell in $(CELLS); do sed -E 's/^(X\S+ .* (cap_cmim|rppd) .*)$$/\1 mm_ok=0/' build/netlist/$$cell.spice > build/mismatch-mos/$$cell.spice; done
+	signoff sim benches/mismatch.toml residue -D devices=mismatch-mos --corner $(MISMATCH_CORNER) --samples 30 -j 4 --out build/mismatch/mos
 
 # CPU time of every bench run of the last sign-off, and the CI time it projects
 ci-time:

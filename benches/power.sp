@@ -1,4 +1,4 @@
-MEGRA power, 20 conversions at 40 MS/s after settling
+MEGRA power, 10 conversions at 40 MS/s after settling
 
 .include ../spice/megra.sp
 .include lib/stage.sp
@@ -18,7 +18,8 @@ xdut vdda vddd 0 vinp vinn voutp voutn vrefp vrefn vcm phi1 phi2 en d2 d1 d0 meg
 .control
 * warm-up outlasts the 200 ns that the output common mode may take after enable
 let warmup = 9
-let count = 20
+* two rounds of the five codes: more rounds repeat the same average
+let count = 10
 let total = warmup + count
 let period = 25e-9
 

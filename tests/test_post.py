@@ -52,6 +52,30 @@ def test_error_is_distance_from_ideal():
     assert conversion(0.25, 0.0988, 1).error == pytest.approx(1.2e-3)
 
 
+def test_offset_is_signed_error_at_zero_input():
+    records = [conversion(0.0, 0.004, 0, 1), conversion(0.5, 0.1, 2, 2), conversion(0.0, 0.002, 0, 3)]
+    assert stage.residue_offset(records) == pytest.approx(3e-3)
+    assert stage.residue_offset([conversion(0.0, -0.004, 0)]) == pytest.approx(-4e-3)
+
+
+def test_offset_needs_a_zero_input():
+    with pytest.raises(stage.RecordError):
+        stage.residue_offset([conversion(0.1, 0.2, 0)])
+
+
+def test_end_residue_takes_the_larger_end_in_either_order():
+    low = conversion(-0.6, -0.41, -2, 1)
+    high = conversion(0.6, 0.402, 2, 2)
+    middle = conversion(0.3, 0.5, 1, 3)
+    assert stage.end_residue([low, high, middle]) == pytest.approx(1.025)
+    assert stage.end_residue([middle, high, low]) == pytest.approx(1.025)
+
+
+def test_end_residue_needs_both_ends_or_one():
+    with pytest.raises(stage.RecordError):
+        stage.end_residue([conversion(0.3, 0.2, 1)])
+
+
 def test_worst_error_in_either_order():
     small = conversion(0.0, 0.0005, 0, 1)
     large = conversion(0.0, -0.0015, 0, 2)
@@ -123,13 +147,17 @@ def test_ramp_report(tmp_path):
 
 def test_residue_report(tmp_path):
     write(tmp_path / "conversions.txt", stage.COLUMNS,
-          [(4, -0.3, 0.2008, 0, 0, 0, VDDD), (5, 0.3, 0.1990, 0, VDDD, VDDD, VDDD), (6, 0.0, 0.0003, 0, VDDD, 0, VDDD)])
+          [(4, -0.3, 0.2008, 0, 0, 0, VDDD), (5, 0.3, 0.1990, 0, VDDD, VDDD, VDDD), (6, 0.0, 0.0003, 0, VDDD, 0, VDDD),
+           (7, 0.6, 0.4005, VDDD, 0, 0, VDDD)])
     write(tmp_path / "details.txt", residue.DETAILS,
           [(4, 0.3999, 80e-15, -70e-15, 12.1e-9, 12.5e-9, 13.2e-9),
            (5, 0.3998, -20e-15, 10e-15, 12.1e-9, 12.3e-9, 13.0e-9),
-           (6, 0.4000, 5e-15, 5e-15, 12.1e-9, 12.2e-9, 13.4e-9)])
+           (6, 0.4000, 5e-15, 5e-15, 12.1e-9, 12.2e-9, 13.4e-9),
+           (7, 0.4000, 5e-15, 5e-15, 12.1e-9, 12.2e-9, 13.4e-9)])
     figures = dict(residue.report(tmp_path))
     assert figures["error_max_mv"] == pytest.approx(1.0)
+    assert figures["offset_mv"] == pytest.approx(0.3)
+    assert figures["end_residue_vref"] == pytest.approx(1.00125)
     assert figures["error_code_m2_mv"] == pytest.approx(0.8)
     assert figures["error_code_p1_mv"] == pytest.approx(1.0)
     assert figures["vref_min_mv"] == pytest.approx(399.8)

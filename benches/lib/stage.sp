@@ -14,9 +14,13 @@ rcmnext cmnext_source vcmnext 5
 
 * clocks through 50 Ohm, 11.9 ns high at 50 % and 0.6 ns gaps. PHI1 and the
 * load's switches start high, so every plate has a DC path at the operating point.
-vphi1 phi1_source 0 pulse({vddd} 0 11.9n 100p 100p 13.0n 25n)
+* A deck that sets phase2_extra after this file lengthens PHI2 and the period.
+.param phase2_extra = 0
+.param period = {25n + phase2_extra}
+.csparam phase2_extra = {phase2_extra}
+vphi1 phi1_source 0 pulse({vddd} 0 11.9n 100p 100p {13.0n + phase2_extra} {period})
 rphi1 phi1_source phi1 50
-vphi2 phi2_source 0 pulse(0 {vddd} 12.5n 100p 100p 11.8n 25n)
+vphi2 phi2_source 0 pulse(0 {vddd} 12.5n 100p 100p {11.8n + phase2_extra} {period})
 rphi2 phi2_source phi2 50
 
 * stage input through 100 Ohm per side, steps written by each deck with alter
@@ -26,11 +30,11 @@ vinn inn_source 0 pwl(0 0.6 1n 0.6)
 rinn inn_source vinn 100
 
 * next stage: DAC level alternates between conversions, far plate opens at PHI2 fall
-vlevp levp_source 0 pulse({vddd} 0 11.9n 100p 100p 38.0n 50n)
+vlevp levp_source 0 pulse({vddd} 0 11.9n 100p 100p {38.0n + 2 * phase2_extra} {2 * period})
 rlevp levp_source levp 50
-vlevn levn_source 0 pulse(0 {vddd} 25n 100p 100p 11.8n 50n)
+vlevn levn_source 0 pulse(0 {vddd} {period} 100p 100p 11.8n {2 * period})
 rlevn levn_source levn 50
-vfar far_source 0 pulse({vddd} 0 24.4n 100p 100p 0.7n 25n)
+vfar far_source 0 pulse({vddd} 0 {24.4n + phase2_extra} 100p 100p 0.7n {period})
 rfar far_source far 50
 vchargep voutp loadp 0
 vchargen voutn loadn 0

@@ -17,6 +17,9 @@ def report(folder):
     for code, error in sorted(stage.errors_by_code(records).items()):
         yield f"error_code_{'m' if code < 0 else 'p'}{abs(code)}_mv", error * 1e3
 
+    yield "offset_mv", stage.residue_offset(records) * 1e3
+    yield "end_residue_vref", stage.end_residue(records)
+
     yield "vref_min_mv", min(row["vref"] for row in details) * 1e3
     yield "vref_max_mv", max(row["vref"] for row in details) * 1e3
     yield "load_charge_max_fc", max(max(abs(row["charge_p"]), abs(row["charge_n"])) for row in details) * 1e15

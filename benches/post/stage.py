@@ -98,6 +98,22 @@ def errors_by_code(records):
     return worst
 
 
+def residue_offset(records):
+    """Mean Vres - (2Vin - D Vref) at zero input, where gain errors add nothing."""
+    at_zero = [record.vres - record.ideal for record in records if abs(record.vin) < 1e-9]
+    if not at_zero:
+        raise RecordError("no conversion at zero input")
+    return sum(at_zero) / len(at_zero)
+
+
+def end_residue(records, full_scale=0.6):
+    """The largest |Vres| at the ends of the input range, in units of Vref."""
+    ends = [abs(record.vres) for record in records if abs(abs(record.vin) - full_scale) < 1e-9]
+    if not ends:
+        raise RecordError(f"no conversion at +-{full_scale} V")
+    return max(ends) / VREF
+
+
 def largest_residue(records):
     """The largest |Vres| in units of Vref."""
     return max(abs(record.vres) for record in records) / VREF
