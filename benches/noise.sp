@@ -1,4 +1,4 @@
-MEGRA noise, amplify phase
+MEGRA noise, amplify phase, with the summing-node capacitances of the sampling phase
 
 .include ../spice/megra.sp
 
@@ -17,7 +17,8 @@ vcm_source cm_source 0 dc 0.6 ac 1
 rcm cm_source vcm 5
 
 * Amplify phase held: PHI2 and both zero selects high, so every bottom plate
-* sits on VCM and Cf closes the loop.
+* sits on VCM and Cf closes the loop. The control block swaps PHI1 and PHI2
+* for the sampling phase.
 vphi1 phi1 0 0
 vphi2 phi2 0 {vddd}
 ven en 0 {vddd}
@@ -28,14 +29,22 @@ vsan san 0 0
 vsbp sbp 0 0
 vsbz sbz 0 {vddd}
 vsbn sbn 0 0
-vinp vinp 0 0.6
-vinn vinn 0 0.6
+vinp vinp 0 dc 0.6 ac 0
+vinn vinn 0 dc 0.6 ac 0
 xmdac vddd 0 vinp vinn vrefp vrefn vcm vcmi phi1 phi2 sap saz san sbp sbz sbn sump sumn voutp voutn phi1d mdac
 xamp vdda 0 en sumn sump voutp voutn vcm vcmi phi1 phi2 fast amp
 
 * next stage sampling, far plate on its virtual ground
 xloadp voutp vcm cap_cmim w=16.3u l=16.3u
 xloadn voutn vcm cap_cmim w=16.3u l=16.3u
+
+* test currents for the capacitance and feedback-factor measurements
+isum_p 0 sump dc 0 ac 0
+isum_n 0 sumn dc 0 ac 0
+ifb_p 0 xmdac.feedback_p dc 0 ac 0
+ifb_n 0 xmdac.feedback_n dc 0 ac 0
+iout_p 0 voutp dc 0 ac 0
+iout_n 0 voutn dc 0 ac 0
 
 * DC paths for nodes that only capacitors and gates touch, noiseless. Gate
 * leakage reaches 1 nA, so the summing nodes get 10 MOhm. The refresh capacitors
@@ -50,18 +59,98 @@ rdc_cmc_n shift_n xamp.cmc 1e6 noisy=0
 
 .control
 op
-let out_cm = (v(voutp) + v(voutn)) / 2 - v(vcm)
-let out_cm_mv = out_cm * 1e3
+let high = v(phi2)
+set high = "$&high"
+let out_cm_mv = ((v(voutp) + v(voutn)) / 2 - v(vcm)) * 1e3
 echo "out_cm_mv = $&out_cm_mv"
-let offset_mv = abs(out_cm_mv)
-if offset_mv > 30
+if abs(out_cm_mv) > 30
   echo "operating point off: output common mode $&out_cm_mv mV from VCM"
 else
-  noise v(voutp,voutn) vcm_source dec 20 1k 20g
-  setplot noise2
+
+  * sampling phase
+  alter vphi1 dc = $high
+  alter vphi2 dc = 0
+  op
+
+  * Antiphase currents into the summing nodes, because a current into one node
+  * alone lets the tail follow and reads about half the pair's gate capacitance.
+  * At 1 MHz the on switch to VCMI is a conductance, so the imaginary part of the
+  * admittance is the node capacitance.
+  alter isum_p acmag = 1
+  alter isum_n acmag = 1
+  alter isum_n acphase = 180
+  ac lin 1 1meg 1meg
+  let omega = 2 * pi * real(frequency)
+  let admittance_p = 1 / v(sump)
+  let admittance_n = -1 / v(sumn)
+  let node_c = (imag(admittance_p) + imag(admittance_n)) / 2 / omega
+  let node_g = (real(admittance_p) + real(admittance_n)) / 2
+  set node_c = "$&node_c"
+  set node_g = "$&node_g"
+  alter isum_p acmag = 0
+  alter isum_n acmag = 0
+
+  * Cs from the input through the input switches: the summing-node voltage times
+  * the node admittance is the current that Cs drives into a grounded node.
+  alter vinp acmag = 1
+  alter vinn acmag = 1
+  alter vinn acphase = 180
+  ac lin 1 1meg 1meg
+  let omega = 2 * pi * real(frequency)
+  let admittance = $node_g + j($node_c * omega)
+  let cs_p = imag(v(sump) * admittance / v(vinp)) / omega
+  let cs_n = imag(v(sumn) * admittance / v(vinn)) / omega
+  let cs = (cs_p + cs_n) / 2
+  set cs = "$&cs"
+  alter vinp acmag = 0
+  alter vinn acmag = 0
+
+  * Cf the same way, from its far plate, which PHI1 holds on VCM
+  alter ifb_p acmag = 1
+  alter ifb_n acmag = 1
+  alter ifb_n acphase = 180
+  ac lin 1 1meg 1meg
+  let omega = 2 * pi * real(frequency)
+  let admittance = $node_g + j($node_c * omega)
+  let cf_p = imag(v(sump) * admittance / v(xmdac.feedback_p)) / omega
+  let cf_n = imag(v(sumn) * admittance / v(xmdac.feedback_n)) / omega
+  let cf = (cf_p + cf_n) / 2
+  set cf = "$&cf"
+  alter ifb_p acmag = 0
+  alter ifb_n acmag = 0
+
+  * amplify phase
+  alter vphi1 dc = 0
+  alter vphi2 dc = $high
+  op
+
+  * Feedback factor as the divider from the outputs to the summing nodes, with
+  * the loop closed and the OTA input biased as it is while amplifying
+  alter iout_p acmag = 1
+  alter iout_n acmag = 1
+  alter iout_n acphase = 180
+  ac lin 1 1meg 1meg
+  let beta = real((v(sump) - v(sumn)) / (v(voutp) - v(voutn)))
+  set beta = "$&beta"
+  alter iout_p acmag = 0
+  alter iout_n acmag = 0
+
+  let cp = $node_c - $cs - $cf
+  echo "cs cf cp beta" > capacitance.txt
+  echo "$cs $cf $&cp $beta" >> capacitance.txt
+
+  * Every device's output density goes to the record, and the script sums it by
+  * group. The off top-plate switches leak into a node that PHI1 resets every
+  * 25 ns, so their 1/f^2 density is integrated only from 1/(2 pi^2 25 ns), about
+  * 2 MHz, which gives the variance of 25 ns of integrated shot noise. Every
+  * other device, the OTA's 1/f noise included, counts from 1 kHz.
+  noise v(voutp,voutn) vcm_source dec 20 1k 20g 1
   let output_rms = onoise_total
   echo "output_rms" > noise.txt
   echo "$&output_rms" >> noise.txt
+  setplot previous
+  set filetype = ascii
+  write noise_density.raw
 end
 shell sh $ROOT/tools/cpu_seconds.sh
 .endc

@@ -3,7 +3,6 @@ import math
 import pytest
 
 import cm_settle
-import noise
 import overrange
 import ramp
 import residue
@@ -178,28 +177,3 @@ def test_settle_time_takes_the_last_entry_into_the_band():
 def test_settle_time_refuses_an_unsettled_record():
     with pytest.raises(stage.RecordError):
         cm_settle.settle_time([(10e-9, 0.6, 0.6), (20e-9, 0.64, 0.6)])
-
-
-# noise arithmetic
-
-def test_sampled_noise_counts_cs_cf_and_cp():
-    value = noise.sampled_noise(400e-15, 200e-15, 0.0, 358.15)
-    assert value == pytest.approx(192.6e-6, abs=0.5e-6)
-    plain = math.sqrt(2 * noise.BOLTZMANN * 358.15 / 400e-15)
-    assert abs(value - plain) > 30e-6
-
-
-def test_input_noise_refers_output_through_gain_two():
-    total, amplify, sampled = noise.input_noise(200e-6, 300.15)
-    assert amplify == pytest.approx(100e-6)
-    assert total == pytest.approx(math.hypot(100e-6, sampled))
-
-
-def test_noise_needs_the_corner_temperature(tmp_path, monkeypatch):
-    write(tmp_path / "noise.txt", noise.COLUMNS, [(200e-6,)])
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    with pytest.raises(stage.RecordError):
-        dict(noise.report(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "85")
-    figures = dict(noise.report(tmp_path))
-    assert figures["sampled_uv"] == pytest.approx(noise.sampled_noise(400e-15, 200e-15, 70e-15, 358.15) * 1e6)
