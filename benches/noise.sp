@@ -46,12 +46,14 @@ ifb_n 0 xmdac.feedback_n dc 0 ac 0
 iout_p 0 voutp dc 0 ac 0
 iout_n 0 voutn dc 0 ac 0
 
-* DC paths for nodes that only capacitors and gates touch, noiseless. Gate
-* leakage reaches 1 nA, so the summing nodes get 10 MOhm. The refresh capacitors
-* hold each CMFB sense capacitor at VCM - VCTRL, so the control node gets its DC
-* level from each output shifted by that much.
-rdc_sump sump vcmi 1e7 noisy=0
-rdc_sumn sumn vcmi 1e7 noisy=0
+* DC paths for nodes that only capacitors and gates touch, noiseless. The
+* summing nodes float while amplifying, so their path is a 1 GH inductor, which
+* resonates near 6 Hz. A 10 MOhm resistor would set the noise gain below about
+* 20 kHz and multiply the OTA's 1/f noise. The refresh capacitors hold each CMFB
+* sense capacitor at VCM - VCTRL, so the control node gets its DC level from
+* each output shifted by that much.
+lsum_p sump vcmi 1e9
+lsum_n sumn vcmi 1e9
 eshift_p shift_p voutp xamp.vctrl vcm 1
 eshift_n shift_n voutn xamp.vctrl vcm 1
 rdc_cmc_p shift_p xamp.cmc 1e6 noisy=0

@@ -82,6 +82,8 @@ else
   let loop_deg = 180 / pi * cph(loop)
   let ota_db = db(v(outp) - v(outn)) - db(v(sumn) - v(sump))
   meas ac dc_gain find ota_db at=1k
+  let feedback = mag((v(sump) - v(sumn)) / (v(fbp) - v(fbn)))
+  meas ac loop_beta find feedback at=1meg
   meas ac crossing when loop_db=0
   meas ac crossing_deg find loop_deg when loop_db=0
   if crossing > 0

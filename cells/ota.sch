@@ -20,20 +20,21 @@ C {ipin.sym} -360 -240 0 0 {name=p9 lab=VBP}
 C {ipin.sym} -360 -210 0 0 {name=p10 lab=VCASN}
 C {ipin.sym} -360 -180 0 0 {name=p11 lab=VCASP}
 C {ipin.sym} -360 -150 0 0 {name=p12 lab=PHI1}
-T {input pair, 180/0.3: gm near 7.7 mS at 500 uA in the slow hot corner. Cc scales with gm,
-so the amplify-phase noise drops at the same crossover. Short L keeps Cgs near 135 fF} -60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1P l=0.3u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair 60/0.25 in 6 fingers: about 160 fF per side with overlaps and Miller, offset sigma 1.4 mV (WL = 15 um2).
+A smaller pair gives a better feedback factor but more offset at the residue, and the noise estimate stays within 1 %} -60 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1P l=0.25u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=FP}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M1N l=0.3u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M1N l=0.25u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l5 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 180 -300 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 -270 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 -300 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {tail 213/1 on VBN: 1 mA, L=1 for output resistance (the input common mode feeds the CM loop through it)} 640 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MT l=1u w=213u ng=43 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 220/1 on VBN: 1 mA, L=1 for output resistance (the input common mode feeds the CM loop through it).
+The width sets the current the CMFB sources must make up, so it centres CMC on the bias VCTRL} 640 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MT l=1u w=220u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 680 -300 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 -270 0 0 {name=l11 sig_type=std_logic lab=VSS}
@@ -138,7 +139,8 @@ C {lab_pin.sym} 1320 510 0 0 {name=l81 sig_type=std_logic lab=VBN2}
 C {lab_pin.sym} 1280 540 0 0 {name=l82 sig_type=std_logic lab=VBN2}
 C {lab_pin.sym} 1320 570 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 540 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {Miller Cc 0.91 pF sets loop crossover near 155 MHz at beta 0.25 (slow, 85 C), Rz about 360 Ohm puts the zero in the left half plane} 1340 430 0 0 0.2 0.2 {}
+T {Miller Cc 0.91 pF sets the loop crossover near 160 MHz at beta 0.27 (slow, 85 C). A larger Cc lowers the first-stage noise only
+with more gm1, which this pair cannot give without more capacitance. Rz about 360 Ohm puts the zero in the left half plane} 1340 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 540 0 0 {name=CCP model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 510 0 0 {name=l85 sig_type=std_logic lab=N1P}
 C {lab_pin.sym} 1400 570 0 0 {name=l86 sig_type=std_logic lab=ZP}

@@ -118,8 +118,8 @@ def test_report_figures(records):
     pair = (2e-9) ** 2 * (1e10 - 1e3)
     leak = (1e-5 * 1e3) ** 2 * (1 / noise.RESET_START - 1e-10)
     assert figures["amplify_uv"] == pytest.approx(math.sqrt(pair + leak) / 2 * 1e6, rel=1e-6)
-    assert figures["share_input_pair_pct"] == pytest.approx(100 * pair / (pair + leak), rel=1e-6)
-    assert figures["share_top_plate_leakage_pct"] == pytest.approx(100 * leak / (pair + leak), rel=1e-6)
+    assert figures["share_input_pair_pct"] == pytest.approx(100 * pair / (pair + leak), abs=0.005)
+    assert figures["share_top_plate_leakage_pct"] == pytest.approx(100 * leak / (pair + leak), abs=0.005)
     assert figures["input_uv"] == pytest.approx(math.hypot(figures["amplify_uv"], figures["sampled_uv"]))
 
 
@@ -175,3 +175,16 @@ def test_noise_needs_the_corner_temperature(records, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(stage.RecordError):
         dict(noise.report(records))
+
+
+def test_only_the_top_plate_switches_get_the_reset_band():
+    falling = [1e-2 / frequency for frequency in FREQUENCIES]
+    vectors = {
+        "frequency": [FREQUENCIES],
+        "onoise_spectrum": [[math.sqrt(2) * value for value in falling]],
+        "onoise_n.xamp.xota.xm3p.nsg13_lv_pmos": [falling],
+        "onoise_n.xmdac.xm4.nsg13_lv_pmos": [falling],
+    }
+    powers = noise.group_powers(vectors)
+    assert powers["top_sources"] == pytest.approx(1e-4 * (1e-3 - 1e-10), rel=1e-9)
+    assert powers["top_plate_leakage"] == pytest.approx(1e-4 * (1 / noise.RESET_START - 1e-10), rel=1e-9)

@@ -198,7 +198,7 @@ def report(folder):
     yield "cp_ff", capacitance["cp"] * 1e15
     yield "beta", capacitance["beta"]
     for group, power in powers.items():
-        yield f"share_{group}_pct", 100 * power / swept
+        yield f"share_{group}_pct", round(100 * power / swept, 2)
 
 
 if __name__ == "__main__":
