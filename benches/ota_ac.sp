@@ -62,11 +62,14 @@ rdc_cmc_nc shift_nc cmc_cm 1e6 noisy=0
 .control
 set num_threads=1
 save outp outn fbp fbn sump sumn vcm outp_cm outn_cm senp senn
+save xamp.cmc xamp.vctrl
 op
 let out_cm_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
 let out_cm_mv_cm = ((v(outp_cm) + v(outn_cm)) / 2 - v(vcm)) * 1e3
 echo "out_cm_mv = $&out_cm_mv"
 echo "operating point: output CM of the CM-loop copy $&out_cm_mv_cm mV from VCM"
+echo "cmc_v = $&v(xamp.cmc)"
+echo "vctrl_v = $&v(xamp.vctrl)"
 
 if abs(out_cm_mv) > 30
   echo "operating point off by more than 30 mV, no loop figures"
