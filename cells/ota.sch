@@ -107,7 +107,8 @@ C {lab_pin.sym} 2020 90 0 0 {name=l57 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1980 120 0 0 {name=l58 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2020 150 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 120 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {second stage 144/0.2, about 380 uA: gm2 near 4.6 mS puts the output pole well above the loop crossover} -60 430 0 0 0.2 0.2 {}
+T {second stage 144/0.2, about 380 uA: gm2 near 4.6 mS puts the output pole well above the loop crossover.
+Its noise goes as kT over the output load, so more gm2 alone does not lower it} -60 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=M7P l=0.2u w=144u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l61 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -20 540 0 0 {name=l62 sig_type=std_logic lab=N1P}
@@ -118,7 +119,8 @@ C {lab_pin.sym} 220 510 0 0 {name=l65 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 180 540 0 0 {name=l66 sig_type=std_logic lab=N1N}
 C {lab_pin.sym} 220 570 0 0 {name=l67 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 220 540 0 0 {name=l68 sig_type=std_logic lab=VDDA}
-T {output sinks 72/1 on a local VBN2, so output CM swings cannot reach the first-stage bias through Cgd} 640 430 0 0 0.2 0.2 {}
+T {output sinks 72/1 on a local VBN2, so output CM swings cannot reach the first-stage bias through Cgd.
+MB1 5.2/0.5 copies about 21 uA from VBP into the MB2 4/1 diode, which M8 mirrors 18:1} 640 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 540 0 0 {name=M8P l=1u w=72u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 510 0 0 {name=l69 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 680 540 0 0 {name=l70 sig_type=std_logic lab=VBN2}
@@ -153,7 +155,8 @@ C {lab_pin.sym} 1800 570 0 0 {name=l90 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/rppd.sym} 2000 540 0 0 {name=RZN w=2e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 510 0 0 {name=l91 sig_type=std_logic lab=ZN}
 C {lab_pin.sym} 2000 570 0 0 {name=l92 sig_type=std_logic lab=OUTN}
-T {PHI1 reset of the first-stage outputs, L=0.5 for the lower threshold at 1.08 V and -40 C} -60 850 0 0 0.2 0.2 {}
+T {PHI1 reset of the first-stage outputs, L=0.5 for the lower threshold at 1.08 V and -40 C.
+MIN and MIP make PHI1B locally at minimum length, as they only drive the MRP gate} -60 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MRN l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l93 sig_type=std_logic lab=N1P}
 C {lab_pin.sym} -20 960 0 0 {name=l94 sig_type=std_logic lab=PHI1}
