@@ -62,11 +62,14 @@ rdc_cmc_nc shift_nc cmc_cm 1e6 noisy=0
 .control
 set num_threads=1
 save outp outn fbp fbn sump sumn vcm outp_cm outn_cm senp senn
+save xamp.cmc xamp.vctrl
 op
 let out_cm_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
 let out_cm_mv_cm = ((v(outp_cm) + v(outn_cm)) / 2 - v(vcm)) * 1e3
 echo "out_cm_mv = $&out_cm_mv"
 echo "operating point: output CM of the CM-loop copy $&out_cm_mv_cm mV from VCM"
+echo "cmc_v = $&v(xamp.cmc)"
+echo "vctrl_v = $&v(xamp.vctrl)"
 
 if abs(out_cm_mv) > 30
   echo "operating point off by more than 30 mV, no loop figures"
@@ -82,6 +85,8 @@ else
   let loop_deg = 180 / pi * cph(loop)
   let ota_db = db(v(outp) - v(outn)) - db(v(sumn) - v(sump))
   meas ac dc_gain find ota_db at=1k
+  let feedback = mag((v(sump) - v(sumn)) / (v(fbp) - v(fbn)))
+  meas ac loop_beta find feedback at=1meg
   meas ac crossing when loop_db=0
   meas ac crossing_deg find loop_deg when loop_db=0
   if crossing > 0
