@@ -127,3 +127,24 @@ current design are in the README, from the sign-off run.
    * - Tying CMC to the outputs during the fast start left -39 mV of CM error at 300 ns.
      - The bias is not up while FAST is high, so the tied loop does nothing.
      - Dropped, not kept in the cells.
+   * - The noise estimate left out about 420 fF per summing node, so the sampled term read 203 uV where the circuit gives 230 to 241 uV.
+     - The script added a fixed Cp of 70 fF and fixed Cs and Cf.
+     - The noise deck measures Cs, Cf and Cp at its own corner with antiphase AC currents, and the script reads them from its record.
+   * - The amplify-phase noise read 334 uV (input-referred total) at slow_1p08V_85C with the old OTA, where the loop gives 317 uV.
+     - The 10 MOhm DC path on the summing nodes lowered the loop gain below about 20 kHz, so the OTA's 1/f noise reached the output about 70 times larger at 1 kHz.
+     - A noiseless 1 GH inductor gives the DC path and is open above a few hertz.
+   * - The per-device noise went to the wrong devices.
+     - ``wrdata`` wrote 3254 column names over 3194 data columns.
+     - The deck writes an ASCII raw file, and the script checks the sum of the devices against the output spectrum and against ngspice's own total.
+   * - The output common mode sat 23 to 36 mV low with input pairs of 70/0.2 and 90/0.15 um.
+     - The smaller pair pushed the tail into triode, and L = 0.15 um raises the threshold.
+     - Pair 60/0.25 um, tail 220/1 um.
+   * - A tail of 1.4 mA with Cc of 1.04 pF moved the CM by 48 mV and left 20 degrees of CM phase margin, for 1 % less noise.
+     - The tail went into triode.
+     - Tail kept near 1 mA.
+   * - M3C and MCD at L = 1 um, to cut their 1/f noise, left 13 to 19 degrees of CM phase margin.
+     - The pole at VBPC fell.
+     - Kept at 20/0.25 and 10/0.25 um.
+   * - After the input pair shrank, CMC sat 15 to 20 mV below VCTRL.
+     - The tail current fell.
+     - MT widened to 220/1 um.
