@@ -25,26 +25,31 @@ def limits(path):
 
 
 def values(path):
-    """{row: {corner: [values]}}, mismatch samples gathered under their corner."""
+    """{row: {corner: [values]}} with mismatch samples gathered under their corner,
+    and {row: {netlist}}, the views that the row's figures were simulated on."""
     found = {}
+    views = {}
     with open(path, newline="") as file:
         reader = csv.DictReader(file)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise TableError(f"{path}: not a values table")
         for record in reader:
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             if corner not in CORNERS:
                 raise TableError(f"{path}: unknown corner {record['where']}")
             try:
                 value = float(record["value"])
             except ValueError:
                 raise TableError(f"{path}: {record['row']} has no number") from None
+            if not record["netlist"]:
+                raise TableError(f"{path}: {record['row']} names no netlist")
             found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
-    return found
+            views.setdefault(record["row"], set()).add(record["netlist"])
+    return found, views
 
 
-def table(limit_rows, measured):
-    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " |", "|---" * (3 + len(CORNERS)) + "|"]
+def table(limit_rows, measured, views):
+    lines = ["| row | limit | unit | view | " + " | ".join(CORNERS) + " |", "|---" * (4 + len(CORNERS)) + "|"]
     for name, (bound, unit, upper) in limit_rows.items():
         cells = []
         for corner in CORNERS:
@@ -54,7 +59,8 @@ def table(limit_rows, measured):
                 continue
             worst = max(numbers) if upper else min(numbers)
             cells.append(f"{worst:.4g}" + (f" (worst of {len(numbers)})" if len(numbers) > 1 else ""))
-        lines.append(f"| {name} | {bound} | {unit} | " + " | ".join(cells) + " |")
+        view = " and ".join(sorted(views.get(name, ())))
+        lines.append(f"| {name} | {bound} | {unit} | {view} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -63,7 +69,7 @@ def main(argv):
         print("usage: results_table.py VALUES_CSV LIMITS_TOML", file=sys.stderr)
         return 2
     try:
-        print(table(limits(argv[2]), values(argv[1])))
+        print(table(limits(argv[2]), *values(argv[1])))
     except (TableError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
