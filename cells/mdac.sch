@@ -47,14 +47,14 @@ C {lab_pin.sym} 100 -790 0 0 {name=l10 lab=FEEDBACK_P}
 C {sg13g2_pr/cap_cmim.sym} 200 -820 0 0 {name=C6 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -850 0 0 {name=l11 lab=SUMN}
 C {lab_pin.sym} 200 -790 0 0 {name=l12 lab=FEEDBACK_N}
-T {summing node to VCMI in phi1, 40u pmos: at 0.7 V and -40 C the nmos is nearly off. Adds about 0.15 ns to the} -320 -720 0 0 0.2 0.2 {}
-T {sampling time constant through 400 fF there; wider adds injection at the fast corner} -320 -700 0 0 0.2 0.2 {}
+T {summing node to VCMI in phi1, 20u pmos: at 0.7 V and -40 C the nmos is nearly off. Adds about 0.3 ns to the} -320 -720 0 0 0.2 0.2 {}
+T {sampling time constant through 400 fF there; wider adds injection and summing-node capacitance} -320 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 -640 0 0 {name=M1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -670 0 0 {name=l13 lab=SUMP}
 C {lab_pin.sym} -20 -610 0 0 {name=l14 lab=VCMI}
 C {lab_pin.sym} -60 -640 0 0 {name=l15 lab=PHI1_BUF}
 C {lab_pin.sym} -20 -640 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -640 0 0 {name=M2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -640 0 0 {name=M2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -670 0 0 {name=l17 lab=SUMP}
 C {lab_pin.sym} 100 -610 0 0 {name=l18 lab=VCMI}
 C {lab_pin.sym} 60 -640 0 0 {name=l19 lab=PHI1_N}
@@ -64,28 +64,28 @@ C {lab_pin.sym} 240 -670 0 0 {name=l21 lab=SUMN}
 C {lab_pin.sym} 240 -610 0 0 {name=l22 lab=VCMI}
 C {lab_pin.sym} 200 -640 0 0 {name=l23 lab=PHI1_BUF}
 C {lab_pin.sym} 240 -640 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -640 0 0 {name=M4 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -640 0 0 {name=M4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -670 0 0 {name=l25 lab=SUMN}
 C {lab_pin.sym} 360 -610 0 0 {name=l26 lab=VCMI}
 C {lab_pin.sym} 320 -640 0 0 {name=l27 lab=PHI1_N}
 C {lab_pin.sym} 360 -640 0 0 {name=l28 lab=VDDD}
-T {Cf to the output in phi2, 80u each: inside the OTA loop, so R x Cf stays near 0.2 ns even at slow cold} -320 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -460 0 0 {name=M5 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Cf to the output in phi2, 240u each: their thermal noise reaches the output above the loop crossover} -320 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -460 0 0 {name=M5 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -490 0 0 {name=l29 lab=FEEDBACK_P}
 C {lab_pin.sym} -280 -430 0 0 {name=l30 lab=VOUTP}
 C {lab_pin.sym} -320 -460 0 0 {name=l31 lab=PHI2_BUF}
 C {lab_pin.sym} -280 -460 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -460 0 0 {name=M6 l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -460 0 0 {name=M6 l=0.13u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -490 0 0 {name=l33 lab=FEEDBACK_P}
 C {lab_pin.sym} -160 -430 0 0 {name=l34 lab=VOUTP}
 C {lab_pin.sym} -200 -460 0 0 {name=l35 lab=PHI2_N}
 C {lab_pin.sym} -160 -460 0 0 {name=l36 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 -460 0 0 {name=M7 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 -460 0 0 {name=M7 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -490 0 0 {name=l37 lab=FEEDBACK_N}
 C {lab_pin.sym} -20 -430 0 0 {name=l38 lab=VOUTN}
 C {lab_pin.sym} -60 -460 0 0 {name=l39 lab=PHI2_BUF}
 C {lab_pin.sym} -20 -460 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -460 0 0 {name=M8 l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -460 0 0 {name=M8 l=0.13u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -490 0 0 {name=l41 lab=FEEDBACK_N}
 C {lab_pin.sym} 100 -430 0 0 {name=l42 lab=VOUTN}
 C {lab_pin.sym} 60 -460 0 0 {name=l43 lab=PHI2_N}
@@ -163,8 +163,8 @@ C {lab_pin.sym} 620 -150 0 0 {name=l97 lab=PLATE_B_N}
 C {lab_pin.sym} 620 -90 0 0 {name=l98 lab=VINN}
 C {lab_pin.sym} 580 -120 0 0 {name=l99 lab=SAMPLE_N}
 C {lab_pin.sym} 620 -120 0 0 {name=l100 lab=VDDD}
-T {DAC: 20u pmos to VREFP and 20u nmos to VREFN, each with at least 0.68 V of drive; TG to VCM 40u each,} -320 0 0 0 0.2 0.2 {}
-T {because VCM is mid-rail. A plate settles to 0.1 mV in under 2 ns at slow hot} -320 20 0 0 0.2 0.2 {}
+T {DAC: 20u pmos to VREFP and 20u nmos to VREFN, each with at least 0.68 V of drive; TG to VCM 160u each,} -320 0 0 0 0.2 0.2 {}
+T {because VCM is mid-rail and both halves are weak there. Their resistance in series with Cs is amplify-phase noise} -320 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 80 0 0 {name=M23 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 50 0 0 {name=l101 lab=VREFP}
 C {lab_pin.sym} -280 110 0 0 {name=l102 lab=PLATE_A_P}
@@ -175,12 +175,12 @@ C {lab_pin.sym} -280 170 0 0 {name=l105 lab=PLATE_A_P}
 C {lab_pin.sym} -280 230 0 0 {name=l106 lab=VREFN}
 C {lab_pin.sym} -320 200 0 0 {name=l107 lab=A_MINUS}
 C {lab_pin.sym} -280 200 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 320 0 0 {name=M25 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 320 0 0 {name=M25 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 290 0 0 {name=l109 lab=PLATE_A_P}
 C {lab_pin.sym} -280 350 0 0 {name=l110 lab=VCM}
 C {lab_pin.sym} -320 320 0 0 {name=l111 lab=A_ZERO}
 C {lab_pin.sym} -280 320 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 320 0 0 {name=M26 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 320 0 0 {name=M26 l=0.13u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 290 0 0 {name=l113 lab=PLATE_A_P}
 C {lab_pin.sym} -160 350 0 0 {name=l114 lab=VCM}
 C {lab_pin.sym} -200 320 0 0 {name=l115 lab=A_ZERO_N}
@@ -195,12 +195,12 @@ C {lab_pin.sym} 80 170 0 0 {name=l121 lab=PLATE_B_P}
 C {lab_pin.sym} 80 230 0 0 {name=l122 lab=VREFN}
 C {lab_pin.sym} 40 200 0 0 {name=l123 lab=B_MINUS}
 C {lab_pin.sym} 80 200 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 320 0 0 {name=M29 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 320 0 0 {name=M29 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 290 0 0 {name=l125 lab=PLATE_B_P}
 C {lab_pin.sym} 80 350 0 0 {name=l126 lab=VCM}
 C {lab_pin.sym} 40 320 0 0 {name=l127 lab=B_ZERO}
 C {lab_pin.sym} 80 320 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 320 0 0 {name=M30 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 320 0 0 {name=M30 l=0.13u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 290 0 0 {name=l129 lab=PLATE_B_P}
 C {lab_pin.sym} 200 350 0 0 {name=l130 lab=VCM}
 C {lab_pin.sym} 160 320 0 0 {name=l131 lab=B_ZERO_N}
@@ -215,12 +215,12 @@ C {lab_pin.sym} 440 170 0 0 {name=l137 lab=PLATE_A_N}
 C {lab_pin.sym} 440 230 0 0 {name=l138 lab=VREFN}
 C {lab_pin.sym} 400 200 0 0 {name=l139 lab=A_PLUS}
 C {lab_pin.sym} 440 200 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 320 0 0 {name=M33 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 320 0 0 {name=M33 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 290 0 0 {name=l141 lab=PLATE_A_N}
 C {lab_pin.sym} 440 350 0 0 {name=l142 lab=VCM}
 C {lab_pin.sym} 400 320 0 0 {name=l143 lab=A_ZERO}
 C {lab_pin.sym} 440 320 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 320 0 0 {name=M34 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 320 0 0 {name=M34 l=0.13u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 290 0 0 {name=l145 lab=PLATE_A_N}
 C {lab_pin.sym} 560 350 0 0 {name=l146 lab=VCM}
 C {lab_pin.sym} 520 320 0 0 {name=l147 lab=A_ZERO_N}
@@ -235,12 +235,12 @@ C {lab_pin.sym} 800 170 0 0 {name=l153 lab=PLATE_B_N}
 C {lab_pin.sym} 800 230 0 0 {name=l154 lab=VREFN}
 C {lab_pin.sym} 760 200 0 0 {name=l155 lab=B_PLUS}
 C {lab_pin.sym} 800 200 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 320 0 0 {name=M37 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 320 0 0 {name=M37 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 290 0 0 {name=l157 lab=PLATE_B_N}
 C {lab_pin.sym} 800 350 0 0 {name=l158 lab=VCM}
 C {lab_pin.sym} 760 320 0 0 {name=l159 lab=B_ZERO}
 C {lab_pin.sym} 800 320 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=M38 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=M38 l=0.13u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 290 0 0 {name=l161 lab=PLATE_B_N}
 C {lab_pin.sym} 920 350 0 0 {name=l162 lab=VCM}
 C {lab_pin.sym} 880 320 0 0 {name=l163 lab=B_ZERO_N}
@@ -348,28 +348,28 @@ C {lab_pin.sym} 1800 -310 0 0 {name=l241 lab=SAMPLE}
 C {lab_pin.sym} 1800 -250 0 0 {name=l242 lab=VSS}
 C {lab_pin.sym} 1760 -280 0 0 {name=l243 lab=SAMPLE_N}
 C {lab_pin.sym} 1800 -280 0 0 {name=l244 lab=VSS}
-T {phi2 buffer, 12u and 24u pmos, for 160u of Cf switch gates on each rail and the six nands} 1280 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -120 0 0 {name=M59 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {phi2 buffer, 36u and 72u pmos, for 480u of Cf switch gates on each rail and the six nands} 1280 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -120 0 0 {name=M59 l=0.13u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -150 0 0 {name=l245 lab=VDDD}
 C {lab_pin.sym} 1320 -90 0 0 {name=l246 lab=PHI2_N}
 C {lab_pin.sym} 1280 -120 0 0 {name=l247 lab=PHI2}
 C {lab_pin.sym} 1320 -120 0 0 {name=l248 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -20 0 0 {name=M60 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -20 0 0 {name=M60 l=0.13u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -50 0 0 {name=l249 lab=PHI2_N}
 C {lab_pin.sym} 1320 10 0 0 {name=l250 lab=VSS}
 C {lab_pin.sym} 1280 -20 0 0 {name=l251 lab=PHI2}
 C {lab_pin.sym} 1320 -20 0 0 {name=l252 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -120 0 0 {name=M61 l=0.13u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -120 0 0 {name=M61 l=0.13u w=72u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -150 0 0 {name=l253 lab=VDDD}
 C {lab_pin.sym} 1480 -90 0 0 {name=l254 lab=PHI2_BUF}
 C {lab_pin.sym} 1440 -120 0 0 {name=l255 lab=PHI2_N}
 C {lab_pin.sym} 1480 -120 0 0 {name=l256 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -20 0 0 {name=M62 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -20 0 0 {name=M62 l=0.13u w=36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -50 0 0 {name=l257 lab=PHI2_BUF}
 C {lab_pin.sym} 1480 10 0 0 {name=l258 lab=VSS}
 C {lab_pin.sym} 1440 -20 0 0 {name=l259 lab=PHI2_N}
 C {lab_pin.sym} 1480 -20 0 0 {name=l260 lab=VSS}
-T {phi2 and select, 4u nand and 8u inverter: the nand drives the pmos gates, its inverter the nmos gates} 1280 60 0 0 0.2 0.2 {}
+T {phi2 and select, 4u nand and 8u inverter (16u and 32u for the zero selects, which drive the 160u TGs): the nand drives the pmos gates, its inverter the nmos gates} 1280 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 120 0 0 {name=M63 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 90 0 0 {name=l261 lab=VDDD}
 C {lab_pin.sym} 1320 150 0 0 {name=l262 lab=A_PLUS_N}
@@ -400,32 +400,32 @@ C {lab_pin.sym} 1580 190 0 0 {name=l281 lab=A_PLUS}
 C {lab_pin.sym} 1580 250 0 0 {name=l282 lab=VSS}
 C {lab_pin.sym} 1540 220 0 0 {name=l283 lab=A_PLUS_N}
 C {lab_pin.sym} 1580 220 0 0 {name=l284 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 120 0 0 {name=M69 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 120 0 0 {name=M69 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 90 0 0 {name=l285 lab=VDDD}
 C {lab_pin.sym} 1720 150 0 0 {name=l286 lab=A_ZERO_N}
 C {lab_pin.sym} 1680 120 0 0 {name=l287 lab=SAZ}
 C {lab_pin.sym} 1720 120 0 0 {name=l288 lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 120 0 0 {name=M70 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 120 0 0 {name=M70 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 90 0 0 {name=l289 lab=VDDD}
 C {lab_pin.sym} 1840 150 0 0 {name=l290 lab=A_ZERO_N}
 C {lab_pin.sym} 1800 120 0 0 {name=l291 lab=PHI2_BUF}
 C {lab_pin.sym} 1840 120 0 0 {name=l292 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 220 0 0 {name=M71 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 220 0 0 {name=M71 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 190 0 0 {name=l293 lab=A_ZERO_N}
 C {lab_pin.sym} 1720 250 0 0 {name=l294 lab=A_ZERO_STACK}
 C {lab_pin.sym} 1680 220 0 0 {name=l295 lab=SAZ}
 C {lab_pin.sym} 1720 220 0 0 {name=l296 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 320 0 0 {name=M72 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 320 0 0 {name=M72 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 290 0 0 {name=l297 lab=A_ZERO_STACK}
 C {lab_pin.sym} 1720 350 0 0 {name=l298 lab=VSS}
 C {lab_pin.sym} 1680 320 0 0 {name=l299 lab=PHI2_BUF}
 C {lab_pin.sym} 1720 320 0 0 {name=l300 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 120 0 0 {name=M73 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 120 0 0 {name=M73 l=0.13u w=32u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 90 0 0 {name=l301 lab=VDDD}
 C {lab_pin.sym} 1980 150 0 0 {name=l302 lab=A_ZERO}
 C {lab_pin.sym} 1940 120 0 0 {name=l303 lab=A_ZERO_N}
 C {lab_pin.sym} 1980 120 0 0 {name=l304 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 220 0 0 {name=M74 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 220 0 0 {name=M74 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 190 0 0 {name=l305 lab=A_ZERO}
 C {lab_pin.sym} 1980 250 0 0 {name=l306 lab=VSS}
 C {lab_pin.sym} 1940 220 0 0 {name=l307 lab=A_ZERO_N}
@@ -490,32 +490,32 @@ C {lab_pin.sym} 1580 610 0 0 {name=l353 lab=B_PLUS}
 C {lab_pin.sym} 1580 670 0 0 {name=l354 lab=VSS}
 C {lab_pin.sym} 1540 640 0 0 {name=l355 lab=B_PLUS_N}
 C {lab_pin.sym} 1580 640 0 0 {name=l356 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 540 0 0 {name=M87 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 540 0 0 {name=M87 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 510 0 0 {name=l357 lab=VDDD}
 C {lab_pin.sym} 1720 570 0 0 {name=l358 lab=B_ZERO_N}
 C {lab_pin.sym} 1680 540 0 0 {name=l359 lab=SBZ}
 C {lab_pin.sym} 1720 540 0 0 {name=l360 lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 540 0 0 {name=M88 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 540 0 0 {name=M88 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 510 0 0 {name=l361 lab=VDDD}
 C {lab_pin.sym} 1840 570 0 0 {name=l362 lab=B_ZERO_N}
 C {lab_pin.sym} 1800 540 0 0 {name=l363 lab=PHI2_BUF}
 C {lab_pin.sym} 1840 540 0 0 {name=l364 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 640 0 0 {name=M89 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 640 0 0 {name=M89 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 610 0 0 {name=l365 lab=B_ZERO_N}
 C {lab_pin.sym} 1720 670 0 0 {name=l366 lab=B_ZERO_STACK}
 C {lab_pin.sym} 1680 640 0 0 {name=l367 lab=SBZ}
 C {lab_pin.sym} 1720 640 0 0 {name=l368 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 740 0 0 {name=M90 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 740 0 0 {name=M90 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 710 0 0 {name=l369 lab=B_ZERO_STACK}
 C {lab_pin.sym} 1720 770 0 0 {name=l370 lab=VSS}
 C {lab_pin.sym} 1680 740 0 0 {name=l371 lab=PHI2_BUF}
 C {lab_pin.sym} 1720 740 0 0 {name=l372 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 540 0 0 {name=M91 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 540 0 0 {name=M91 l=0.13u w=32u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 510 0 0 {name=l373 lab=VDDD}
 C {lab_pin.sym} 1980 570 0 0 {name=l374 lab=B_ZERO}
 C {lab_pin.sym} 1940 540 0 0 {name=l375 lab=B_ZERO_N}
 C {lab_pin.sym} 1980 540 0 0 {name=l376 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 640 0 0 {name=M92 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 640 0 0 {name=M92 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 610 0 0 {name=l377 lab=B_ZERO}
 C {lab_pin.sym} 1980 670 0 0 {name=l378 lab=VSS}
 C {lab_pin.sym} 1940 640 0 0 {name=l379 lab=B_ZERO_N}

@@ -39,14 +39,14 @@ C {lab_pin.sym} 720 -330 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 680 -300 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 -270 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {fixed folding sources 310/1 on VBP: about 620 uA each, wide for 0.24 V of saturation at 1.08 V.
-L=1 for lower 1/f noise, which .noise integrates from 1 kHz} 1340 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M3P l=1u w=310u ng=62 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed folding sources 299/1 on VBP: about 630 uA each. The width keeps CMC on VCTRL now that M3 is saturated
+and draws more current. L=1 for lower 1/f noise, which .noise integrates from 1 kHz} 1340 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M3P l=1u w=299u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l13 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1380 -300 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1420 -270 0 0 {name=l15 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 1420 -300 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M3N l=1u w=310u ng=62 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M3N l=1u w=299u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 0 {name=l17 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1580 -300 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1620 -270 0 0 {name=l19 sig_type=std_logic lab=FN}
@@ -74,19 +74,21 @@ C {lab_pin.sym} 620 90 0 0 {name=l33 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 580 120 0 0 {name=l34 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 620 150 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 120 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {PMOS cascodes 184/0.5: 250 uA at the density of the VCASP copy, wide to save headroom} 640 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 120 0 0 {name=M4P l=0.5u w=184u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS cascodes 368/0.25, 250 uA: short and wide for a low Vsg, which lowers FP so that M3 stays saturated
+(0.30 V across it at slow 85 C, 0.18 V at slow -40 C). In triode M3 is the largest noise source and shunts signal current} 640 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 120 0 0 {name=M4P l=0.25u w=368u ng=74 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 90 0 0 {name=l37 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 680 120 0 0 {name=l38 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 720 150 0 0 {name=l39 sig_type=std_logic lab=N1P}
 C {lab_pin.sym} 720 120 0 0 {name=l40 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 120 0 0 {name=M4N l=0.5u w=184u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 120 0 0 {name=M4N l=0.25u w=368u ng=74 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 90 0 0 {name=l41 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 880 120 0 0 {name=l42 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 920 150 0 0 {name=l43 sig_type=std_logic lab=N1N}
 C {lab_pin.sym} 920 120 0 0 {name=l44 sig_type=std_logic lab=VDDA}
 T {NMOS cascodes 92/1 and sinks 50/1 on VBN, 250 uA per branch, L=1 for output resistance.
-The sink current limits the slew current into Cc, so it follows Cc to hold about 270 V/us} 1340 10 0 0 0.2 0.2 {}
+The sink current limits the slew current into Cc (about 235 V/us at slow 85 C). A smaller branch current would cut the sink
+noise, but the branch carries only about 140 uA at slow -40 C, and below that the residue error there grows quickly with slewing} 1340 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=M5P l=1u w=92u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 90 0 0 {name=l45 sig_type=std_logic lab=N1P}
 C {lab_pin.sym} 1380 120 0 0 {name=l46 sig_type=std_logic lab=VCASN}
@@ -141,12 +143,13 @@ C {lab_pin.sym} 1320 510 0 0 {name=l81 sig_type=std_logic lab=VBN2}
 C {lab_pin.sym} 1280 540 0 0 {name=l82 sig_type=std_logic lab=VBN2}
 C {lab_pin.sym} 1320 570 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 540 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {Miller Cc 0.91 pF sets the loop crossover near 160 MHz at beta 0.27 (slow, 85 C). A larger Cc lowers the first-stage noise only
-with more gm1, which this pair cannot give without more capacitance. Rz about 360 Ohm puts the zero in the left half plane} 1340 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 540 0 0 {name=CCP model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+T {Miller Cc 1.06 pF, the largest that keeps the loop crossover at 150 MHz or more at beta 0.27 in both slow corners
+(slow -40 C is about 4 % lower than slow 85 C). The first-stage noise goes as 1/Cc.
+Rz about 360 Ohm puts the zero in the left half plane} 1340 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 540 0 0 {name=CCP model=cap_cmim w=26.6e-6 l=26.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 510 0 0 {name=l85 sig_type=std_logic lab=N1P}
 C {lab_pin.sym} 1400 570 0 0 {name=l86 sig_type=std_logic lab=ZP}
-C {sg13g2_pr/cap_cmim.sym} 1600 540 0 0 {name=CCN model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 540 0 0 {name=CCN model=cap_cmim w=26.6e-6 l=26.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 510 0 0 {name=l87 sig_type=std_logic lab=N1N}
 C {lab_pin.sym} 1600 570 0 0 {name=l88 sig_type=std_logic lab=ZN}
 C {sg13g2_pr/rppd.sym} 1800 540 0 0 {name=RZP w=2e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
