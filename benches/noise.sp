@@ -32,19 +32,22 @@ vsbn sbn 0 0
 vinp vinp 0 dc 0.6 ac 0
 vinn vinn 0 dc 0.6 ac 0
 xmdac vddd 0 vinp vinn vrefp vrefn vcm vcmi phi1 phi2 sap saz san sbp sbz sbn sump sumn voutp voutn phi1d mdac
-xamp vdda 0 en sumn sump voutp voutn vcm vcmi phi1 phi2 fast amp
+xamp vdda 0 en sumn sump amp_outp amp_outn vcm vcmi phi1 phi2 fast amp
+
+* loop test sources between the OTA with its load and the MDAC, shorts except
+* in the feedback-factor measurement
+vloop_p voutp amp_outp dc 0 ac 0
+vloop_n voutn amp_outn dc 0 ac 0
 
 * next stage sampling, far plate on its virtual ground
-xloadp voutp vcm cap_cmim w=16.3u l=16.3u
-xloadn voutn vcm cap_cmim w=16.3u l=16.3u
+xloadp amp_outp vcm cap_cmim w=16.3u l=16.3u
+xloadn amp_outn vcm cap_cmim w=16.3u l=16.3u
 
 * test currents for the capacitance and feedback-factor measurements
 isum_p 0 sump dc 0 ac 0
 isum_n 0 sumn dc 0 ac 0
 ifb_p 0 xmdac.feedback_p dc 0 ac 0
 ifb_n 0 xmdac.feedback_n dc 0 ac 0
-iout_p 0 voutp dc 0 ac 0
-iout_n 0 voutn dc 0 ac 0
 
 * DC paths for nodes that only capacitors and gates touch, noiseless. The
 * summing nodes float while amplifying, so their path is a 1 GH inductor, which
@@ -127,15 +130,20 @@ else
   op
 
   * Feedback factor as the divider from the outputs to the summing nodes, with
-  * the loop closed and the OTA input biased as it is while amplifying
-  alter iout_p acmag = 1
-  alter iout_n acmag = 1
-  alter iout_n acphase = 180
+  * the loop closed and the OTA input biased as it is while amplifying. The test
+  * voltage sits between the loaded OTA and Cf, as in ota_ac, so the OTA drives
+  * its load as it does while amplifying. A test current into the outputs would
+  * have to be sunk by the second stage, and the large first-stage swing that
+  * needs reaches the input pair's drains through the cascodes and adds about
+  * 90 fF of Miller capacitance per side.
+  alter vloop_p acmag = 0.5
+  alter vloop_n acmag = 0.5
+  alter vloop_n acphase = 180
   ac lin 1 1meg 1meg
   let beta = real((v(sump) - v(sumn)) / (v(voutp) - v(voutn)))
   set beta = "$&beta"
-  alter iout_p acmag = 0
-  alter iout_n acmag = 0
+  alter vloop_p acmag = 0
+  alter vloop_n acmag = 0
 
   let cp = $node_c - $cs - $cf
   echo "cs cf cp beta" > capacitance.txt
