@@ -148,3 +148,15 @@ current design are in the README, from the sign-off run.
    * - After the input pair shrank, CMC sat 15 to 20 mV below VCTRL.
      - The tail current fell.
      - MT widened to 220/1 um.
+   * - The folding sources M3 sat in triode (0.147 V against a saturation voltage of 0.159 V at slow_1p08V_m40C), with about 1.4 times the noise of the input pair per unit gm.
+     - VCASP plus the cascode's source-gate voltage left too little across M3.
+     - Cascodes M4 368/0.25 um, which lower the folding node.
+   * - Residue error of 1.83 mV at slow_1p08V_m40C after the cascode branches were cut to 150 uA for noise, with 0.1 pF across the outputs.
+     - Slewing: the branch current from VBN falls to about 0.56 of its 85 C value at -40 C.
+     - Branches kept at 250 uA and no capacitor across the outputs.
+   * - Residue error of 1.06 mV at slow_1p08V_m40C with Cc at 1.27 pF and a 1.3 mA tail, for 3.7 uV less noise.
+     - The larger Cc loads the second stage, whose sink carries only about 250 uA at -40 C.
+     - Not adopted. Cc is 1.06 pF.
+   * - The noise deck read 90 fF more on the summing node in PHI2 than ota_ac did.
+     - Its test current into the outputs had to be sunk by the second stage, and the first-stage swing reached the pair's drains as Miller capacitance.
+     - The feedback factor is measured with a loop-break voltage between the OTA and the MDAC, as in ota_ac.
