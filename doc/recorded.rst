@@ -99,3 +99,61 @@ every corner, with the summing nodes and outputs held by the bench.
 The MDAC's share of the residue error (charge injection and feedthrough) is not
 measured on its own here. The residue bench measures the whole stage, where the
 largest error at any corner is 0.40 mV.
+
+Noise attempts
+--------------
+
+The noise row misses 250 uV at two corners on the schematic. Each attempt below was
+measured with the noise bench (``signoff sim signoff/megra.toml noise``) at the
+named corners, with the capacitances that the deck measures at its own corner.
+The figures are input-referred, in uV rms, and the first stage with the old
+180/0.3 um pair read 317.5 uV at slow_1p08V_85C on the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - slow_1p08V_85C
+     - typ_1p20V_27C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+     - Outcome
+   * - Input pair 60/0.25 um (from 180/0.3), tail 220/1 um
+     - 296.2
+     - 280.6
+     - 263.7
+     - 266.9
+     - adopted. Pairs from 48/0.3 to 90/0.15 um gave 293 to 297 uV at
+       slow_1p08V_85C, and 120/0.2 um gave 286.7 uV with 290 fF of Cp.
+   * - Cascode branches at 150 uA, M4 221/0.25 um, Cc 0.98 pF, 0.1 pF across the
+       outputs, wider PHI2 switches in the MDAC
+     - 265.3
+     - 255.4
+     - 223.2
+     - 244.5
+     - dropped: residue error 1.83 mV at slow_1p08V_m40C from slewing
+   * - Cascodes M4 368/0.25 um so that M3 leaves triode, Cc 1.06 pF, DAC zero-level
+       switches 160 um and Cf switches 240 um with their drivers, summing-node
+       PMOS switch halved
+     - 270.2
+     - 259.1
+     - 227.4
+     - 247.1
+     - adopted
+   * - As above with a 1.3 mA tail, 300 uA cascodes, the CM path scaled by 1.3 and
+       Cc 1.27 pF
+     - 266.5
+     - 255.9
+     - 224.3
+     - 245.3
+     - dropped: 3.7 uV less for about 0.5 mW more, residue error 1.06 mV at
+       slow_1p08V_m40C
+
+At slow_1p08V_85C the sampled term alone is about 206 uV (Cs 439 fF, Cf 220 fF
+and Cp 168 fF at that corner), so the amplify phase would have to come down to
+about 142 uV, a further 35 % cut in its variance. The first stage carries about
+70 % of what is left. Its noise falls as 1/Cc, while Cc is held by the loop's
+crossing of at least 150 MHz at slow_1p08V_m40C, and slewing at that corner sets a
+floor on the branch currents. More tail current raises the gm of the current
+sources with the pair's, and the second stage with Rz (about 22 %) integrates to
+about kT over the output load, so more gm2 barely moves it.
