@@ -1,26 +1,27 @@
 `timescale 1ns/1ps
 
-// Sub-ADC decode and MDAC switch control. The four comparator decisions are
-// bubble-corrected by a three-input majority, and both the DAC selects and the
-// output code come from the corrected thermometer code, so they always agree.
-// Selects stay cleared until every comparator reports a finished decision,
-// which also covers the reset phase, so a DAC switch never closes on a stale code.
-// The output code is registered when the last comparator finishes, so it changes
-// once a conversion and holds until the next decision.
+// Sub-ADC decode and MDAC switch control. The release cell fires RELEASE when
+// every comparator is done or when the bound replica fires, whichever is first,
+// and one register captures the bubble-corrected code on that edge. The DAC
+// selects and the output code D + 2 both come from that register, so they always
+// agree. The selects are armed by ARM, a later copy of RELEASE, so the register
+// has settled before any driver sees it, and they are cleared while PHI1 is high.
 module megra_logic (
-  input  logic [9:0] din,
+  input  logic [7:0] din,
   output logic [9:0] dout
 );
 
   logic [3:0] level;
-  logic [3:0] done;
+  logic       release_edge;
+  logic       arm;
   logic       enable;
   logic       phi1;
 
-  assign level  = din[3:0];
-  assign done   = din[7:4];
-  assign enable = din[8];
-  assign phi1   = din[9];
+  assign level        = din[3:0];
+  assign release_edge = din[4];
+  assign arm          = din[5];
+  assign enable       = din[6];
+  assign phi1         = din[7];
 
   // bubble correction, with a virtual 1 below the lowest level and a 0 above the highest
   function automatic logic majority(input logic x, input logic y, input logic z);
@@ -34,40 +35,62 @@ module megra_logic (
   assign code[2] = majority(level[1], level[2], level[3]);
   assign code[3] = majority(level[2], level[3], 1'b0);
 
-  // DAC selects, half A from code 0 and 2, half B from code 1 and 3
-  logic decided;
-  logic [5:0] select;
+  // code register, reset to D = 0
+  logic [3:0] held;
 
-  assign decided = &done;
-
-  assign select[0] = decided &  code[0] &  code[2];
-  assign select[1] = decided & (code[0] ^  code[2]);
-  assign select[2] = decided & ~code[0] & ~code[2];
-  assign select[3] = decided &  code[1] &  code[3];
-  assign select[4] = decided & (code[1] ^  code[3]);
-  assign select[5] = decided & ~code[1] & ~code[3];
-
-  // output code D + 2, registered so that the comparators' staggered edges never
-  // reach the output as glitches shorter than the output delay
-  logic [2:0] ones;
-  logic [2:0] result;
-
-  assign ones = {2'b00, code[0]} + {2'b00, code[1]} + {2'b00, code[2]} + {2'b00, code[3]};
-
-  always_ff @(posedge decided or negedge enable) begin
+  always_ff @(posedge release_edge or negedge enable) begin
     if (!enable)
-      result <= 3'd2;
+      held <= 4'b0011;
     else
-      result <= ones;
+      held <= code;
   end
 
-  // CMFB fast start, held for two clocks after enable
+  // select enable, cleared while PHI1 is high
+  logic clear;
+  logic armed;
+
+  assign clear = phi1 | ~enable;
+
+  always_ff @(posedge arm or posedge clear) begin
+    if (clear)
+      armed <= 1'b0;
+    else
+      armed <= 1'b1;
+  end
+
+  // DAC selects, half A from code 0 and 2, half B from code 1 and 3
+  logic [5:0] select;
+
+  assign select[0] = armed &  held[0] &  held[2];
+  assign select[1] = armed & (held[0] ^  held[2]);
+  assign select[2] = armed & ~held[0] & ~held[2];
+  assign select[3] = armed &  held[1] &  held[3];
+  assign select[4] = armed & (held[1] ^  held[3]);
+  assign select[5] = armed & ~held[1] & ~held[3];
+
+  // output code D + 2
+  logic [2:0] result;
+
+  assign result = {2'b00, held[0]} + {2'b00, held[1]} + {2'b00, held[2]} + {2'b00, held[3]};
+
+  // CMFB fast start, held for two PHI1 rising edges after enable. Only an edge
+  // that follows a low PHI1 under enable counts, so an edge that comes together
+  // with the enable edge is not one of the two. The latch reads din itself so
+  // that both bits of a simultaneous change are seen at once.
+  logic       counting;
   logic [1:0] count;
+
+  always @(din) begin
+    if (!din[6])
+      counting = 1'b0;
+    else if (!din[7])
+      counting = 1'b1;
+  end
 
   always_ff @(posedge phi1 or negedge enable) begin
     if (!enable)
       count <= 2'd0;
-    else if (count != 2'd2)
+    else if (counting && count != 2'd2)
       count <= count + 2'd1;
   end
 
