@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := comparator ladder mdac ota cmfb bias
+CELLS := comparator ladder release mdac ota cmfb bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/megra.toml
 RECORDED := benches/recorded.toml

@@ -1,4 +1,4 @@
-comparator on the ladder: trip point, decision time, common-mode shift, power
+comparator on the ladder: trip point, decision time, memory, common-mode shift, bound, power
 
 * supplies
 vsup vsup 0 {vddd}
@@ -27,9 +27,15 @@ rphi vph phi1d 50
 
 xdut vddd 0 inp inn t7 t1 phi1d q done comparator
 
+* bound replica and release cell on their own supply; the other three DONE inputs are held high
+vsupb vsupb 0 {vddd}
+rsupb vsupb vdddb 1
+xrep vdddb 0 ovp ovn ovn ovn phi1d bq bdone comparator
+xrel vdddb 0 done vdddb vdddb vdddb bdone ovp ovn rel arm release
+
 .control
 set num_threads=1
-save v(q) v(done) v(phi1d) v(inp) v(vsup) i(vsup)
+save v(q) v(done) v(phi1d) v(inp) v(vsup) i(vsup) i(vsupb) v(rel) v(arm) v(xrel.bln)
 
 * trip point by bisection over the second decision, at three input common modes
 set ok = 1
@@ -65,6 +71,43 @@ foreach n 0 1 2
   let trip = ($lo + $hi) / 2
   set trip$n = "$&trip"
 end
+* memory of the last decision: the same bisection with the first decision 10 mV
+* above and then 10 mV below the level
+foreach side 1 2
+  let pre = (3 - 2 * $side) * 10m
+  let pren = -pre
+  set lo = 0.29
+  set hi = 0.31
+  repeat 16
+    let mid = ($lo + $hi) / 2
+    let vp = 0.6 + mid / 2
+    let vn = 0.6 - mid / 2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    alter @vtogp[pulse] = [ $&pre 0 17.9n 200p 200p 100n 200n ]
+    alter @vtogn[pulse] = [ $&pren 0 17.9n 200p 200p 100n 200n ]
+    tran 2p 32n
+    let qend = -1
+    meas tran qend find v(q) at=31.9n
+    meas tran vsupply find v(vsup) at=1n
+    if qend < -0.5
+      set ok = 0
+    end
+    if qend > vsupply / 2
+      set hi = "$&mid"
+    else
+      set lo = "$&mid"
+    end
+    destroy all
+  end
+  let trip = ($lo + $hi) / 2
+  set memory$side = "$&trip"
+end
+let memory_uv = abs($memory1 - $memory2) * 1e6
+echo "memory_uv = $&memory_uv"
+alter @vtogp[pulse] = [ 0 0 17.9n 200p 200p 100n 200n ]
+alter @vtogn[pulse] = [ 0 0 17.9n 200p 200p 100n 200n ]
+
 let level_mv = ($trip0 - 0.3) * 1000
 let shift_lo = abs($trip1 - $trip0)
 let shift_hi = abs($trip2 - $trip0)
@@ -84,6 +127,8 @@ echo "level_shift_mv = $&level_shift_mv"
 set worst = 0
 set kick = 0
 set margin = 1
+set bound = 0
+set slack = 1
 foreach sign 1 -1
   let vid = $trip0 + $sign * 0.1m
   let vp = 0.6 + vid / 2
@@ -103,6 +148,8 @@ foreach sign 1 -1
   meas tran tdone when v(done)=$&half rise=2
   meas tran tphi when v(phi1d)=$&half fall=2
   meas tran tq when v(q)=$&half cross=last
+  let tbound = -1
+  meas tran tbound when v(xrel.bln)=$&half fall=2
   meas tran inpmax max v(inp) from=29n to=32n
   meas tran inpmin min v(inp) from=29n to=32n
   if tdone > tphi and tphi > 0 and tq > tphi
@@ -113,6 +160,17 @@ foreach sign 1 -1
     let mrg = (tdone - tq) * 1e9
     if mrg < $margin
       set margin = "$&mrg"
+    end
+    let tbn = (tbound - tphi) * 1e9
+    if tbn > $bound
+      set bound = "$&tbn"
+    end
+    let slk = tbn - tdn
+    if slk < $slack
+      set slack = "$&slk"
+    end
+    if tbound < tphi
+      set ok = 0
     end
   else
     set ok = 0
@@ -131,6 +189,10 @@ if $ok > 0
   let done_margin_ns = $margin
   echo "decision_ns = $&decision_ns"
   echo "done_margin_ns = $&done_margin_ns"
+  let bound_ns = $bound
+  let bound_margin_ns = $slack
+  echo "bound_ns = $&bound_ns"
+  echo "bound_margin_ns = $&bound_margin_ns"
 else
   echo "a decision or a trip step did not complete"
 end
@@ -150,6 +212,9 @@ meas tran iavg avg i(vsup) from=8.05n to=108.05n
 meas tran vsupply find v(vsup) at=1n
 let power_uw = -iavg * vsupply * 1e6
 echo "power_uw = $&power_uw"
+meas tran iboundavg avg i(vsupb) from=8.05n to=108.05n
+let bound_power_uw = -iboundavg * vsupply * 1e6
+echo "bound_power_uw = $&bound_power_uw"
 shell sh $ROOT/tools/cpu_seconds.sh
 .endc
 .end

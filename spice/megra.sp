@@ -6,8 +6,8 @@
 * core with the eight comparator reference inputs brought out
 .subckt megra_core VDDA VDDD VSS VINP VINN VOUTP VOUTN VREFP VREFN VCM PHI1 PHI2 EN D2 D1 D0
 + R3P R3N R2P R2N R1P R1N R0P R0N
-xsubadc VDDD VSS VINP VINN R3P R3N R2P R2N R1P R1N R0P R0N PHI1D A3 A2 A1 A0 K3 K2 K1 K0 subadc
-xlogic VDDD VSS A3 A2 A1 A0 K3 K2 K1 K0 EN PHI1 SAP SAZ SAN SBP SBZ SBN D2 D1 D0 FAST logic
+xsubadc VDDD VSS VINP VINN R3P R3N R2P R2N R1P R1N R0P R0N PHI1D A3 A2 A1 A0 K3 K2 K1 K0 REL ARM subadc
+xlogic VDDD VSS A3 A2 A1 A0 REL ARM EN PHI1 SAP SAZ SAN SBP SBZ SBN D2 D1 D0 FAST logic
 xmdac VDDD VSS VINP VINN VREFP VREFN VCM VCMI PHI1 PHI2 SAP SAZ SAN SBP SBZ SBN SUMP SUMN VOUTP VOUTN PHI1D mdac
 
 * SUMP carries the P-side Cf, so it goes to the inverting input
