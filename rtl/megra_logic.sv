@@ -73,24 +73,24 @@ module megra_logic (
 
   assign result = {2'b00, held[0]} + {2'b00, held[1]} + {2'b00, held[2]} + {2'b00, held[3]};
 
-  // CMFB fast start, held for two PHI1 rising edges after enable. Only an edge
-  // that follows a low PHI1 under enable counts, so an edge that comes together
-  // with the enable edge is not one of the two. The latch reads din itself so
-  // that both bits of a simultaneous change are seen at once.
-  logic       counting;
+  // CMFB fast start, held for two PHI1 rising edges after enable. The count
+  // starts at the first PHI1 falling edge after enable, so a rising edge that
+  // comes with the enable edge is never one of the two, whichever is a few
+  // picoseconds ahead.
+  logic       settled;
   logic [1:0] count;
 
-  always @(din) begin
-    if (!din[6])
-      counting = 1'b0;
-    else if (!din[7])
-      counting = 1'b1;
+  always_ff @(negedge phi1 or negedge enable) begin
+    if (!enable)
+      settled <= 1'b0;
+    else
+      settled <= 1'b1;
   end
 
   always_ff @(posedge phi1 or negedge enable) begin
     if (!enable)
       count <= 2'd0;
-    else if (counting && count != 2'd2)
+    else if (settled && count != 2'd2)
       count <= count + 2'd1;
   end
 

@@ -193,7 +193,9 @@ module megra_logic_test;
     phi1 = 1'b0;
     #1;
 
-    // fast start: held while enable is low and for two clocks after it rises
+    // fast start: held while enable is low and for two clocks after the first
+    // PHI1 falling edge that follows enable
+    phi1 = 1'b1;
     enable = 1'b0;
     #1;
     expect_equal(dout[9], 1, "fast start while disabled");
@@ -201,6 +203,7 @@ module megra_logic_test;
     enable = 1'b1;
     #1;
     expect_equal(dout[9], 1, "fast start right after enable");
+    phi1 = 1'b0; #1;
     phi1 = 1'b1; #1; phi1 = 1'b0; #1;
     expect_equal(dout[9], 1, "fast start after one clock");
     phi1 = 1'b1; #1; phi1 = 1'b0; #1;
@@ -211,14 +214,36 @@ module megra_logic_test;
     #1;
     expect_equal(dout[9], 1, "fast start again once disabled");
 
-    // enable rising on a PHI1 edge: that edge is not one of the two
-    {enable, phi1} = 2'b11;
+    // enable rising with a PHI1 rising edge, at the same instant or 1 ps either side:
+    // that edge is never one of the two
+    for (int order = 0; order < 3; order++) begin
+      enable = 1'b0;
+      phi1 = 1'b0;
+      #1;
+      case (order)
+        0: {enable, phi1} = 2'b11;
+        1: begin enable = 1'b1; #0.001; phi1 = 1'b1; end
+        2: begin phi1 = 1'b1; #0.001; enable = 1'b1; end
+      endcase
+      #1;
+      expect_equal(dout[9], 1, "fast start on an enable edge with PHI1");
+      phi1 = 1'b0; #1; phi1 = 1'b1; #1;
+      expect_equal(dout[9], 1, "fast start one clock after an enable edge with PHI1");
+      phi1 = 1'b0; #1; phi1 = 1'b1; #1;
+      expect_equal(dout[9], 0, "fast start over two clocks after an enable edge with PHI1");
+    end
+
+    // enable while PHI1 is low: the next rising edge is not counted either
+    enable = 1'b0;
+    phi1 = 1'b0;
     #1;
-    expect_equal(dout[9], 1, "fast start on an enable edge with PHI1");
-    phi1 = 1'b0; #1; phi1 = 1'b1; #1;
-    expect_equal(dout[9], 1, "fast start one clock after an enable edge with PHI1");
-    phi1 = 1'b0; #1; phi1 = 1'b1; #1;
-    expect_equal(dout[9], 0, "fast start over two clocks after an enable edge with PHI1");
+    enable = 1'b1;
+    #1;
+    phi1 = 1'b1; #1; phi1 = 1'b0; #1;
+    phi1 = 1'b1; #1; phi1 = 1'b0; #1;
+    expect_equal(dout[9], 1, "fast start two rising edges after enable in the low phase");
+    phi1 = 1'b1; #1;
+    expect_equal(dout[9], 0, "fast start over at the second edge after a falling edge");
 
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
