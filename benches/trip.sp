@@ -67,13 +67,13 @@ while k < total
   let base_level = 0
   let gate_level = 0
   let open = 0
-  if kind[k] = 1
+  if kind[k] eq 1
     let base_level = -0.6
     if k > warmup
       let open = 1
     end
   end
-  if kind[k] = 2
+  if kind[k] eq 2
     let gate_level = 1
   end
   let base_wave[4 * k] = start + 0.2e-9
