@@ -48,7 +48,7 @@ foreach n 0 1 2
   set vcm = "$&vcm"
   set lo = 0.25
   set hi = 0.35
-  repeat 16
+  repeat 14
     let mid = ($lo + $hi) / 2
     let vp = $vcm + mid / 2
     let vn = $vcm - mid / 2
@@ -71,14 +71,16 @@ foreach n 0 1 2
   let trip = ($lo + $hi) / 2
   set trip$n = "$&trip"
 end
-* memory of the last decision: the same bisection with the first decision 10 mV
-* above and then 10 mV below the level
+* memory of the last decision: a bisection within 0.2 mV of the level with the
+* first decision 10 mV above and then 10 mV below it
 foreach side 1 2
   let pre = (3 - 2 * $side) * 10m
   let pren = -pre
-  set lo = 0.29
-  set hi = 0.31
-  repeat 16
+  let lo_start = $trip0 - 0.2m
+  let hi_start = $trip0 + 0.2m
+  set lo = "$&lo_start"
+  set hi = "$&hi_start"
+  repeat 10
     let mid = ($lo + $hi) / 2
     let vp = 0.6 + mid / 2
     let vn = 0.6 - mid / 2
