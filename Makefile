@@ -5,7 +5,7 @@ CONFIG := signoff/megra.toml
 RECORDED := benches/recorded.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample stretched crossings mismatch ci-time plots results clean
+.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample stretched trip crossings mismatch ci-time plots results clean
 
 all: netlists rtl
 
@@ -44,6 +44,11 @@ mdac-sample: all
 
 stretched: all
 	signoff sim $(RECORDED) residue_stretched --corner slow_1p08V_85C
+
+# input bisected onto the +0.3 V comparator's trip point after -0.6 V conversions
+trip: all
+	signoff sim $(RECORDED) trip --corner slow_1p08V_m40C --out build/signoff/trip_slow_1p08V_m40C
+	signoff sim $(RECORDED) trip --corner slow_1p08V_85C --out build/signoff/trip_slow_1p08V_85C
 
 # each block's shortest bench and the whole stage's residue bench at the crossings,
 # one bench a job (make -j4 crossings), corners in turn because they share a run folder
