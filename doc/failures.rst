@@ -160,3 +160,24 @@ current design are in the README, from the sign-off run.
    * - The noise deck read 90 fF more on the summing node in PHI2 than ota_ac did.
      - Its test current into the outputs had to be sunk by the second stage, and the first-stage swing reached the pair's drains as Miller capacitance.
      - The feedback factor is measured with a loop-break voltage between the OTA and the MDAC, as in ota_ac.
+   * - The comparator took 1.16 ns at slow_1p08V_m40C, 0.41 ns of it from SN to DONE through seven stages.
+     - A long digital path after the latch.
+     - One inverter a side into a NOR SR latch, and DONE from nor(SNB, SPB) and three inverters (1.09 ns).
+   * - The inner nodes X1 and X2 kept 29 uV of memory of the previous decision.
+     - Only SN and SP were reset. Precharging X1 and X2 to VDDD removed it but cost 0.1 ns.
+     - ME shorts X1 and X2 during reset, which leaves 2 uV at no cost in time.
+   * - A second preamplifier stage with a gain of 10 decided on the previous input.
+     - Its gates slowed the first stage's recovery, and its loads took about 9 ns to leave saturation.
+     - Dropped.
+   * - Latch variants (twice the latch, twice the input pair, MX at 0.5 um, weaker or longer PMOS) stayed between 1.07 and 1.21 ns at slow_1p08V_m40C.
+     - The latch regenerates near 0.5 V, where both devices sit at threshold, and its load grows with the devices.
+     - Only raising the latch pair's gates helped (25 kOhm preamp loads, 1.014 ns). The 0.5 ns target is still missed there.
+   * - The first release gate let the bound win at slow_1p08V_m40C.
+     - An AOI with a four-high stack took 0.15 ns at typical.
+     - NAND4 with 4 um devices, then NAND2 (0.11 ns at typical).
+   * - Six delay stages on the replica's DONE gave 0.23 to 0.28 ns of margin over the slowest ordinary decision, which delays every bound release.
+     - One stage too many.
+     - Five stages (0.16 to 0.31 ns).
+   * - FAST still lasted one clock when EN rose 9 ps ahead of a PHI1 edge.
+     - The first fix counted once PHI1 was seen low under EN, which a near-simultaneous edge defeats.
+     - The count starts at the first PHI1 falling edge after EN.
