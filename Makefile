@@ -51,18 +51,18 @@ trip: all
 	signoff sim $(RECORDED) trip --corner slow_1p08V_85C --out build/signoff/trip_slow_1p08V_85C
 
 # each block's shortest bench and the whole stage's residue bench at the crossings,
-# one bench a job (make -j4 crossings), corners in turn because they share a run folder
+# one run a job (make -j4 crossings), each in its own folder
 CROSSINGS := fast_1p08V_85C slow_1p08V_85C_bcs fast_1p32V_m40C_wcs
 CROSSING_BENCHES := ota_ac noise startup cm_settle comparator mdac_sample residue
-crossings: $(patsubst %,crossing-%,$(CROSSING_BENCHES))
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
+crossings: $(CROSSING_RUNS)
+	@grep -h '^row ' $^
 
-crossing-%: all
-	@mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1 \
-	    || echo "$* at $$corner: signoff sim exited $$?" >> build/crossings/$*.$$corner.log; \
-	done
-	@grep -h '^$* \|^row \|exited' build/crossings/$*.*.log
+build/crossings/%.log: $(NETLISTS) build/rtl/megra_logic.vvp
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/crossings/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
 
 # 30 mismatch samples of the residue bench: every device, capacitors alone, MOS alone.
 # The kit draws a device's mismatch only where its mm_ok is 1, so each partial run
