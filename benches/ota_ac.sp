@@ -29,8 +29,8 @@ xload_n outn vcm cap_cmim w=16.3u l=16.3u
 * outputs. The break sits ahead of the CMFB sense and of Cf, because the input
 * pair closes a second, positive CM path through Cf that must be inside the loop.
 xota vdda 0 sumn_cm sump_cm outp_cm outn_cm cmc_cm vbn_cm vbp_cm vcasn_cm vcasp_cm phi1 ota
-xcmfb vdda 0 senp senn vcm vctrl_cm cmc_cm phi1 phi2 fast cmfb
-xbias vdda 0 en vbn_cm vbp_cm vcasn_cm vcasp_cm vcmi_cm vctrl_cm bias
+xcmfb vdda 0 senp senn vcm vctrl_cm cmc_cm phi1 phi2 fast en vbn_cm vbp_cm cmfb
+xbias vdda 0 en vbn_cm vbp_cm vcasn_cm vcasp_cm vcmi_cm bias
 vcm_p senp outp_cm dc 0 ac 0
 vcm_n senn outn_cm dc 0 ac 0
 xcf_pc senp sump_cm cap_cmim w=11.5u l=11.5u
@@ -58,6 +58,10 @@ eshift_pc shift_pc senp vctrl_cm vcm 1
 eshift_nc shift_nc senn vctrl_cm vcm 1
 rdc_cmc_pc shift_pc cmc_cm 1e6 noisy=0
 rdc_cmc_nc shift_nc cmc_cm 1e6 noisy=0
+
+* The copy's operating point needs a starting guess at 1.08 V and -40 C. The
+* nodeset only seeds the solver; the solution is the circuit's own.
+.nodeset v(vbn_cm)=0.43 v(vbp_cm)=0.49 v(vctrl_cm)=0.5 v(cmc_cm)=0.49 v(vcmi_cm)=0.78 v(vcasn_cm)=0.6 v(vcasp_cm)=0.4
 
 .control
 set num_threads=1

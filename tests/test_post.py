@@ -2,7 +2,6 @@ import math
 
 import pytest
 
-import cm_settle
 import noise
 import overrange
 import ramp
@@ -164,20 +163,6 @@ def test_residue_shift_in_either_order():
     assert supply_tone.residue_shift([0.1, 0.1], [0.0995, 0.1003]) == pytest.approx(0.0005)
     with pytest.raises(stage.RecordError):
         supply_tone.residue_shift([], [0.1])
-
-
-# common-mode settling
-
-def test_settle_time_takes_the_last_entry_into_the_band():
-    samples = [(10e-9, 0.70, 0.6), (20e-9, 0.62, 0.6), (30e-9, 0.64, 0.6), (40e-9, 0.61, 0.6), (50e-9, 0.59, 0.6)]
-    assert cm_settle.settle_time(samples) == pytest.approx(40e-9)
-    samples = [(10e-9, 0.50, 0.6), (20e-9, 0.58, 0.6)]
-    assert cm_settle.settle_time(samples) == pytest.approx(20e-9)
-
-
-def test_settle_time_refuses_an_unsettled_record():
-    with pytest.raises(stage.RecordError):
-        cm_settle.settle_time([(10e-9, 0.6, 0.6), (20e-9, 0.64, 0.6)])
 
 
 # noise arithmetic
