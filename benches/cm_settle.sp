@@ -63,7 +63,7 @@ end
 * bias cell's own diodes (MN1 of the core, MO2 and MO4 of the lines).
 echo "time reference vbn_line vbp_line" > bias.txt
 let k = 0
-while k <= after * period / 1e-9
+while k < after * period / 1e-9
   let at = enable_at + k * 1e-9
   meas tran reference find @n.xdut.xcore.xamp.xbias.xmn1.nsg13_lv_nmos[ids] at=$&at
   meas tran vbn_line find @n.xdut.xcore.xamp.xbias.xmo2.nsg13_lv_nmos[ids] at=$&at
