@@ -29,8 +29,8 @@ xdut vdda vddd 0 vinp vinn voutp voutn vrefp vrefn vcm phi1 phi2 en d2 d1 d0
 + r3p r3n r2p r2n r1p r1n r0p r0n megra_core
 
 .control
-* warm-up outlasts the 200 ns that the output common mode may take after enable
-let warmup = 9
+* warm-up of 200 ns, the time that the output common mode may take after enable
+let warmup = 8
 let count = 11
 let between = 2
 let total = warmup + count + between + count

@@ -16,8 +16,8 @@ ren en_source en 50
 xdut vdda vddd 0 vinp vinn voutp voutn vrefp vrefn vcm phi1 phi2 en d2 d1 d0 megra
 
 .control
-* warm-up outlasts the 200 ns that the output common mode may take after enable
-let warmup = 9
+* warm-up of 200 ns, the time that the output common mode may take after enable
+let warmup = 8
 * two rounds of the five codes: more rounds repeat the same average
 let count = 10
 let total = warmup + count

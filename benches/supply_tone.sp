@@ -4,7 +4,7 @@ MEGRA supply tone, 20 mV at 3.125 MHz on VDDA
 .include lib/stage.sp
 
 * tone starts after the warm-up and ten quiet conversions
-.param tone_start = 475n
+.param tone_start = 450n
 vsupply_a supply_a 0 sin({vdd} 0.02 3.125meg {tone_start})
 rsupply_a supply_a vdda 1
 vsupply_d supply_d 0 {vddd}
@@ -17,8 +17,8 @@ ren en_source en 50
 xdut vdda vddd 0 vinp vinn voutp voutn vrefp vrefn vcm phi1 phi2 en d2 d1 d0 megra
 
 .control
-* warm-up outlasts the 200 ns that the output common mode may take after enable
-let warmup = 9
+* warm-up of 200 ns, the time that the output common mode may take after enable
+let warmup = 8
 let quiet = 10
 let total = warmup + quiet + 80
 let period = 25e-9

@@ -37,8 +37,8 @@ xdut vdda vddd 0 tinp tinn voutp voutn vrefp vrefn vcm phi1 phi2 en d2 d1 d0 meg
 bselect select_any 0 v=max(max(max(v(xdut.xcore.sap), v(xdut.xcore.saz)), max(v(xdut.xcore.san), v(xdut.xcore.sbp))), max(v(xdut.xcore.sbz), v(xdut.xcore.sbn)))
 
 .control
-* warm-up outlasts the 200 ns that the output common mode may take after enable
-let warmup = 9
+* warm-up of 200 ns, the time that the output common mode may take after enable
+let warmup = 8
 let trials = 12
 let total = warmup + 2 * trials
 let period = 25e-9

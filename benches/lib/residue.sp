@@ -19,8 +19,8 @@ bdone done_all 0 v=min(min(v(xdut.xcore.k3), v(xdut.xcore.k2)), min(v(xdut.xcore
 bselect select_any 0 v=max(max(max(v(xdut.xcore.sap), v(xdut.xcore.saz)), max(v(xdut.xcore.san), v(xdut.xcore.sbp))), max(v(xdut.xcore.sbz), v(xdut.xcore.sbn)))
 
 .control
-* warm-up outlasts the 200 ns that the output common mode may take after enable
-let warmup = 9
+* warm-up of 200 ns, the time that the output common mode may take after enable
+let warmup = 8
 let count = 35
 let total = warmup + count
 let period = 25e-9 + phase2_extra
