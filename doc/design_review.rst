@@ -157,6 +157,130 @@ These cases were found by reading the architecture and the specification.
        lets the old code reach the DAC.
      - blocks residue_error
      - Every comparator has a DONE output, and the logic keeps the selects cleared
-       until all four are done.
+       until the release, which comes with all four DONE outputs or with the bound
+       of L3, whichever is first.
      - residue bench (full-scale jumps, and -0.6 V then +0.3 V) prints
        ``select_after_done_min_ns``; ``tests/logic``.
+
+Review of the first transistor stage
+------------------------------------
+
+The first whole stage was read as netlists and waveforms on the schematic. Its noise
+and its common-mode start were taken apart device by device, and the residue bench
+was run again with saved waveforms. L1 to L6 are what that showed, and L7 to L9 were
+found in the fixes when they were read once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Noise at every corner. The script added a fixed 70 fF to the summing node and
+       fixed Cs and Cf, while the 180/0.3 um input pair alone put about 450 fF there
+       in PHI1. The honest estimate was 316 to 345 uV, and beta in PHI2 was 0.20 to
+       0.22 rather than 1/3.
+     - blocks noise
+     - The noise deck measures Cs, Cf and Cp at its own corner, Cp with antiphase
+       currents into both summing nodes, and beta in PHI2 with a loop-break source.
+       The input pair went to 60/0.25 um, the cascodes to 368/0.25 um so that the
+       folding sources leave triode, Cc to 1.06 pF, and the MDAC's PHI2 switches were
+       widened. The row is still missed at two corners and stands on
+       ``signoff/pending`` with its attempts in ``doc/recorded.rst``.
+     - noise bench prints ``cs_ff``, ``cf_ff``, ``cp_ff``, ``beta`` and the share of
+       each device group; ``tests/test_noise.py`` checks the arithmetic with a given
+       Cp and that the figure moves with Cp.
+   * - L2
+     - cm_settle at every corner, 224 to 399 ns. The start-up device stayed on until
+       VBN was charged, so the core overshot to 5 to 7 times its current and the bias
+       lines recovered with a 60 ns time constant while the OTA sat saturated. The
+       settled CM stood 27 mV off at slow_1p08V_m40C, and drifted under full-scale
+       inputs.
+     - blocks cm_settle
+     - A weak start-up device (0.3/2 um) releases before the core overshoots
+       (16 % at most), copies of each bias line's feed and diode charge the lines
+       for the first 85 to 170 ns after EN, and a CM error amplifier in the CMFB
+       raises the refresh level by about 2 mV per mV of output CM error. The
+       cm_settle record starts after 50 ns of EN low, which leaves the CMFB in the
+       same state as 1 us did (within 2.2 mV, checked once at slow_1p08V_m40C).
+     - cm_settle at every corner prints ``settle_ns`` and the settled CM error;
+       startup at every corner.
+   * - L3
+     - An input balanced on a comparator's real trip point. The selects waited for
+       all four DONE outputs with no bound, so the bottom plates could float through
+       PHI2 and leave the residue near 0 instead of +-0.2 V.
+     - corrupts the conversion
+     - A fifth comparator of the same cell, fed about 23 mV of overdrive from an
+       rppd divider and followed by five loaded inverters, makes the bound. The
+       release cell fires REL on all four DONE outputs or the bound, whichever
+       comes first, and the logic's one code register captures the corrected code
+       on REL.
+     - ``tests/logic`` with a DONE that never rises; ``make trip`` bisects the input
+       onto a trip point at both slow corners.
+   * - L4
+     - Residue at slow_1p08V_85C. The next stage's kick took the output 0.25 V the
+       wrong way before the DAC closed 1.4 ns into PHI2, and the static error was
+       reached only about 10 ns into the 11.9 ns phase.
+     - degrades margin
+     - The comparator's digital path was shortened and its inner nodes are
+       equalized during reset. The DAC still closes 1.4 to 1.5 ns into PHI2 at the
+       slow corners, against the plan's 1.0 ns, and the decision target of 0.5 ns at
+       0.1 mV is missed at the slow corners (``comparator_decision`` on
+       ``signoff/pending``).
+     - ``make stretched`` runs the residue bench at slow_1p08V_85C with PHI2 10 ns
+       longer (R10).
+   * - L5
+     - Every run at 85 C. The kit's rppd model printed 'voltage is greater than
+       specified by vmax' for resistors in the comparators and the ladder.
+     - unknown until read
+     - None needed. rppd is the kit's r3_cmc Verilog-A model, which warns when
+       an end node sits more than vmax from the body. The model card leaves vmax at
+       its default of 9.9 GV, so only unconverged Newton iterates of an operating
+       point reach it. With vmax at 1e20 the warning goes and the operating point is
+       the same.
+     - A note here. Every warning seen came before the initial transient
+       solution, and none at an accepted time point.
+   * - L6
+     - The whole sign-off took 27 of its 30 minutes before the drawn core, the faults
+       and the model bench.
+     - CI time
+     - cm_settle holds EN low for 50 ns instead of 1 us, whole-stage benches warm
+       up for 200 ns instead of 225 ns, and the power bench averages two rounds of
+       the five codes instead of four. Both planted circuit faults rerun only
+       ota_ac or startup.
+     - Every deck prints ``cpu_s``; ``make ci-time`` sums them.
+   * - L7
+     - Noise at 85 C with best-case capacitors (a crossing). Cs and Cf fall by 10 %,
+       so with Cp = 130 fF the sampled term alone is about 227 uV and leaves about
+       105 uV for the amplify phase. The terms outside the OTA's first stage were
+       already about 130 uV.
+     - blocks noise at that crossing
+     - Each amplify-phase group has its own line in the noise bench, with its own
+       lever. The row misses at 85 C with best-case capacitors, and that
+       figure is recorded.
+     - ``make crossings`` runs the noise bench at slow_1p08V_85C_bcs.
+   * - L8
+     - A comparator that decides after the bound. With the selects frozen at the
+       bound and D registered on the last DONE, D and the DAC would disagree, and a
+       bound earlier than the slowest ordinary decision would convert with the SR
+       latches' stale bits.
+     - corrupts the conversion
+     - One register, clocked by the release, holds the corrected code for both the
+       selects and D. The bound sits 0.16 to 0.31 ns after the slowest
+       ordinary decision at 0.1 mV, and ARM, two inverters after REL, enables the
+       selects once the register has settled.
+     - ``tests/logic`` with a DONE that rises after the bound with Q opposite to
+       its held bit; ``make trip``; the overrange bench.
+   * - L9
+     - Settled output CM at slow_1p08V_m40C. With the refresh capacitors charged to
+       VCM and VCTRL, the settled error is exactly CMC - VCTRL, which the SC loop
+       cannot divide.
+     - blocks cm_settle
+     - The CM error amplifier closes a slow loop around the refresh level, so
+       the end-of-PHI1 error no longer depends on how well a replica predicts CMC.
+     - cm_settle prints the settled CM error and CMC - VCTRL at every corner;
+       ota_ac prints CMC and VCTRL at its operating point.
