@@ -5,50 +5,68 @@ These runs stay outside CI because they take long or only serve one block. Each
 is a ``make`` target, and the figures below come from the schematic netlists of
 this revision. Runs that missed a target are listed with the miss.
 
-Comparator at the slow cold corner
-----------------------------------
+Comparator
+----------
 
-``make comparator-cm`` runs ``benches/comparator.sp`` on one comparator and the
-real ladder at slow_1p08V_m40C. It finds the trip point of the +0.3 V level,
-measures the decision time at 0.1 mV of overdrive, and finds the trip point again
-with the input common mode at 0.57 V and 0.63 V while the taps stay put (R3).
+``make comparator-cm`` runs ``benches/comparator.sp`` on one comparator, the
+real ladder and the bound replica with its release cell at slow_1p08V_m40C. It
+finds the trip point of the +0.3 V level, measures the decision time at 0.1 mV of
+overdrive and the bound, and finds the trip point again with the input common mode
+at 0.57 V and 0.63 V while the taps stay put (R3). The memory figure is the shift
+of the trip point when the previous decision went the other way. The typical
+column comes from the same bench with ``--corner typ_1p20V_27C``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - slow_1p08V_m40C
+     - typ_1p20V_27C
      - Target
-     - Status
-   * - trip point minus 300 mV (``level_mv``)
-     - 0.018 mV
-     -
-     -
-   * - level shift over +-30 mV of common mode (``level_shift_mv``)
-     - 3.28 mV
-     - below 5 mV
-     - met
    * - decision time, PHI1D falling to DONE rising (``decision_ns``)
-     - 1.18 ns
-     - 0.5 ns
-     - missed, listed as ``comparator_decision``
-   * - DONE after Q (``done_margin_ns``)
-     - 0.085 ns
-     - above 0
-     - met
-   * - kickback on INP (``kickback_mv``)
-     - 2.04 mV
+     - 1.014 ns
+     - 0.523 ns
+     - 0.5 ns, missed, listed as ``comparator_decision``
+   * - bound after PHI1D falls (``bound_ns``)
+     - 1.176 ns
+     - 0.756 ns
+     - after the decision
+   * - level shift over +-30 mV of common mode (``level_shift_mv``)
+     - 3.19 mV
+     - 1.34 mV
+     - below 5 mV, met
+   * - memory of the previous decision (``memory_uv``)
+     - 2 uV
+     - 7 uV
      -
+   * - DONE after Q (``done_margin_ns``)
+     - 0.063 ns
+     - 0.039 ns
+     - above 0, met
+   * - kickback on INP (``kickback_mv``)
+     - 2.55 mV
+     - 4.31 mV
      -
    * - power of one comparator (``power_uw``)
-     - 31.0 uW
+     - 30.2 uW
+     - 45.0 uW
      -
+   * - replica and release cell (``bound_power_uw``)
+     - 39.7 uW
+     - 57.5 uW
      -
 
 Both pairs stay in conduction at the outer levels because each comparator has a
 static preamplifier whose pairs (INP with REFP, REFN with INN) each have their own
 long, degenerated current-source tail, with no clock device in series. The offset
-estimate from the pair areas is 4.1 mV sigma.
+estimate from the pair areas is 4.3 mV sigma. The latch regenerates near 0.5 V,
+where both of its devices sit at threshold at the slow corners, and every variant
+of its sizes stayed between 1.01 and 1.21 ns there (``doc/failures.rst``).
+
+The bench takes about 1,370 CPU seconds a corner, so it was run at these two
+corners only. The decision time at slow_1p08V_85C (0.899 ns) and
+fast_1p32V_m40C (0.338 ns) comes from a plain ngspice deck outside the repository
+with ideal 0.75 and 0.45 V references, and is not a recorded run.
 
 MDAC sampling
 -------------
