@@ -4,6 +4,8 @@ MEGRA is a fully differential (1+1)-bit residue stage on IHP SG13G2, built as th
 
 Everything runs from 1.08 to 1.32 V over −40 to 85 C, on sg13_lv devices, cap_cmim and rppd.
 
+The comparators latch on PHI1D, 150 ps after the sample is frozen. The DAC then waits for all four of them to report a decision, or for a bound, whichever comes first. The bound comes from a fifth comparator of the same cell, fed about 23 mV of overdrive, so it tracks process, supply and temperature and sits just after the slowest ordinary decision. One register clocked by that release holds the corrected code for both the DAC selects and D[2:0], so a comparator balanced on its trip point can delay the DAC but never leave it open or disagree with the output code.
+
 ## Block diagram
 
 ```
@@ -15,7 +17,8 @@ Everything runs from 1.08 to 1.32 V over −40 to 85 C, on sg13_lv devices, cap_
         │                           │                     └──────┘
         │                           ▼                        ▲ bias, VCMI
         └── 4 x StrongARM + SR latch ── rppd ladder      bias ◄── EN
-                      │ Q[3:0], DONE[3:0]
+            bound replica, release ──┐
+                      │ Q[3:0]       │ REL, ARM
               logic (SystemVerilog, d_cosim) ──► 6 DAC selects, D[2:0], FAST
 ```
 
@@ -30,7 +33,7 @@ Everything runs from 1.08 to 1.32 V over −40 to 85 C, on sg13_lv devices, cap_
 | VCM | in | 0.6 V | input and output common mode, DAC zero level |
 | PHI1, PHI2 | in | 0 / VDDD | 40 MHz non-overlapping clocks |
 | EN | in | 0 / VDDD | high to operate |
-| D[2:0] | out | 0 / VDDD | D + 2, registered when the last comparator decides |
+| D[2:0] | out | 0 / VDDD | D + 2, registered on the release, with the DAC selects |
 
 ## Results
 
