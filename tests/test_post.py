@@ -148,14 +148,16 @@ def test_residue_report(tmp_path):
           [(4, -0.3, 0.2008, 0, 0, 0, VDDD), (5, 0.3, 0.1990, 0, VDDD, VDDD, VDDD), (6, 0.0, 0.0003, 0, VDDD, 0, VDDD),
            (7, 0.6, 0.4005, VDDD, 0, 0, VDDD)])
     write(tmp_path / "details.txt", residue.DETAILS,
-          [(4, 0.3999, 80e-15, -70e-15, 12.1e-9, 12.5e-9, 13.2e-9),
-           (5, 0.3998, -20e-15, 10e-15, 12.1e-9, 12.3e-9, 13.0e-9),
-           (6, 0.4000, 5e-15, 5e-15, 12.1e-9, 12.2e-9, 13.4e-9),
-           (7, 0.4000, 5e-15, 5e-15, 12.1e-9, 12.2e-9, 13.4e-9)])
+          [(4, 0.3999, 0.002, 80e-15, -70e-15, 12.1e-9, 12.5e-9, 13.2e-9),
+           (5, 0.3998, -0.005, -20e-15, 10e-15, 12.1e-9, 12.3e-9, 13.0e-9),
+           (6, 0.4000, 0.001, 5e-15, 5e-15, 12.1e-9, 12.2e-9, 13.4e-9),
+           (7, 0.4000, 0.003, 5e-15, 5e-15, 12.1e-9, 12.2e-9, 13.4e-9)])
     figures = dict(residue.report(tmp_path))
     assert figures["error_max_mv"] == pytest.approx(1.0)
     assert figures["offset_mv"] == pytest.approx(0.3)
     assert figures["end_residue_vref"] == pytest.approx(1.00125)
+    assert figures["cm_drift_mv"] == pytest.approx(8.0)
+    assert figures["cm_error_max_mv"] == pytest.approx(5.0)
     assert figures["error_code_m2_mv"] == pytest.approx(0.8)
     assert figures["error_code_p1_mv"] == pytest.approx(1.0)
     assert figures["vref_min_mv"] == pytest.approx(399.8)
@@ -167,7 +169,7 @@ def test_residue_report(tmp_path):
 
 def test_residue_report_refuses_mismatched_records(tmp_path):
     write(tmp_path / "conversions.txt", stage.COLUMNS, [(4, 0.3, 0.199, 0, VDDD, VDDD, VDDD)])
-    write(tmp_path / "details.txt", residue.DETAILS, [(5, 0.4, 0, 0, 12e-9, 12.3e-9, 13e-9)])
+    write(tmp_path / "details.txt", residue.DETAILS, [(5, 0.4, 0, 0, 0, 12e-9, 12.3e-9, 13e-9)])
     with pytest.raises(stage.RecordError):
         dict(residue.report(tmp_path))
 

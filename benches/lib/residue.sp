@@ -55,16 +55,17 @@ end
 alter @vinp[pwl] = wave_p
 alter @vinn[pwl] = wave_n
 
-save v(voutp) v(voutn) v(d2) v(d1) v(d0) v(vddd) v(vrefp) v(vrefn) i(vchargep) i(vchargen)
+save v(voutp) v(voutn) v(vcm) v(d2) v(d1) v(d0) v(vddd) v(vrefp) v(vrefn) i(vchargep) i(vchargen)
 save v(xdut.xcore.phi1d) v(done_all) v(select_any)
 let stop = total * period
 tran 50p $&stop 0 250p
 let residue_wave = v(voutp) - v(voutn)
 let reference_wave = v(vrefp) - v(vrefn)
+let common_wave = (v(voutp) + v(voutn)) / 2 - v(vcm)
 
 * residue, code, reference, load charge and timing of every conversion
 echo "k vin vres d2 d1 d0 vddd" > conversions.txt
-echo "k vref charge_p charge_n clock done select" > details.txt
+echo "k vref cm charge_p charge_n clock done select" > details.txt
 let k = warmup
 while k < total
   let start = k * period
@@ -79,6 +80,7 @@ while k < total
   meas tran d0v find v(d0) at=$&at
   meas tran vdddv find v(vddd) at=$&at
   meas tran vrefv find reference_wave at=$&at
+  meas tran cmv find common_wave at=$&at
   meas tran charge_p integ i(vchargep) from=$&phase2 to=$&phase2_end
   meas tran charge_n integ i(vchargen) from=$&phase2 to=$&phase2_end
   let half = vdddv / 2
@@ -90,13 +92,14 @@ while k < total
   let select_at = select_rise - start
   let level = vin[k]
   echo "$&k $&level $&vres $&d2v $&d1v $&d0v $&vdddv" >> conversions.txt
-  echo "$&k $&vrefv $&charge_p $&charge_n $&clock_at $&done_at $&select_at" >> details.txt
+  echo "$&k $&vrefv $&cmv $&charge_p $&charge_n $&clock_at $&done_at $&select_at" >> details.txt
   let vres = 1e9
   let d2v = 1e9
   let d1v = 1e9
   let d0v = 1e9
   let vdddv = 1e9
   let vrefv = 1e9
+  let cmv = 1e9
   let charge_p = 1e9
   let charge_n = 1e9
   let clock_fall = 1e9

@@ -2,7 +2,7 @@
 
 import stage
 
-DETAILS = ("k", "vref", "charge_p", "charge_n", "clock", "done", "select")
+DETAILS = ("k", "vref", "cm", "charge_p", "charge_n", "clock", "done", "select")
 PHASE2_RISE = 12.55e-9
 LEVEL = 0.3
 
@@ -22,6 +22,9 @@ def report(folder):
 
     yield "vref_min_mv", min(row["vref"] for row in details) * 1e3
     yield "vref_max_mv", max(row["vref"] for row in details) * 1e3
+    common = [row["cm"] for row in details]
+    yield "cm_drift_mv", (max(common) - min(common)) * 1e3
+    yield "cm_error_max_mv", max(abs(value) for value in common) * 1e3
     yield "load_charge_max_fc", max(max(abs(row["charge_p"]), abs(row["charge_n"])) for row in details) * 1e15
 
     decisions = [(row["done"] - row["clock"], record) for row, record in zip(details, records)]
