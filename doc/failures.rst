@@ -181,3 +181,30 @@ current design are in the README, from the sign-off run.
    * - FAST still lasted one clock when EN rose 9 ps ahead of a PHI1 edge.
      - The first fix counted once PHI1 was seen low under EN, which a near-simultaneous edge defeats.
      - The count starts at the first PHI1 falling edge after EN.
+   * - A half-size bias core moved VBP by 35 mV, and a VBP 3 mV low shifted the output CM by 20 mV.
+     - Narrow devices broke the mirror ratios, and the plain 5/1 um feed ran at another drain voltage.
+     - A full-size 25 uA core, and the VBP feed as a degenerated copy of MN2 with its own 3.9 kOhm.
+   * - The outputs stayed at VDDA for about 50 ns after FAST fell.
+     - The OTA rails while FAST is high, CMC is kicked to 0.85 V and the folding nodes sit at the rail.
+     - Partly mended by the fast bias lines. It is still the main part of the settling time.
+   * - Tying CMC to the outputs during the fast start latched the outputs at 0 V at slow_1p08V_m40C, and holding them at VCM with 10/20 um switches lost to the output stage.
+     - The input pair's positive CM path, and switches too weak against the second stage.
+     - Both dropped.
+   * - VCMI took 150 ns to come up, the summing nodes reset low and the outputs latched at 0 V.
+     - VCMI was fed from the slow VBP line.
+     - VCMI fed from the core, with its own boost copies.
+   * - Releasing the bias-line boost all at once dipped VBP by 16 to 20 % for about 40 ns, and a slow boost edge pushed VBN up 75 %.
+     - Each copy's channel charge jumps when its drain opens, and the feed copies outlasted the diode copies.
+     - A two-step release, sharper drivers and equal switches, with the copies switched at their drains.
+   * - The CM error amplifier's first gain was only 0.5, and a gain of about 3 made the refresh loop ring by +-15 mV every clock at typical.
+     - A 1/0.5 um diode at 10 uA, then mirrors of 2.
+     - A 0.6/1 um diode at 5 uA and mirrors of 1.5, for a gain of 1.9 to 2.5.
+   * - Bias and CMFB drew 216 uW at typical.
+     - Every cascode branch at 10 uA.
+     - VCASP and VCASN branches at 5 uA, VCMI at 12.5 uA, amplifier tail 8 uA (183 uW).
+   * - After the OTA, CMFB, bias and comparator changes were put together, the overrange and cm_settle runs at slow_1p08V_m40C stopped 2.1 ns in with "timestep too small".
+     - The five SR latches are alike, the operating point left them all on their metastable point, and they fell off it together.
+     - A nodeset in the sub-ADC starts every SR latch with its output low.
+   * - In the same merge the operating point of ota_ac and noise failed at slow_1p08V_m40C with NaN on every node, though each of the OTA, the CMFB and the bias converged alone and a transient from zero settled.
+     - Not found. Only a starting guess taken from a settled transient let the operating point converge.
+     - Both decks shunt every node by 10 GOhm (``rshunt``), which moves the phase margins by at most 0.2 degrees and the noise by under 0.01 uV where the operating point converges without it.

@@ -175,3 +175,73 @@ crossing of at least 150 MHz at slow_1p08V_m40C, and slewing at that corner sets
 floor on the branch currents. More tail current raises the gm of the current
 sources with the pair's, and the second stage with Rz (about 22 %) integrates to
 about kT over the output load, so more gm2 barely moves it.
+
+Crossings
+---------
+
+``make -j4 crossings`` runs each block's shortest bench and the whole stage's
+residue bench once at the three crossings that the locked corners leave out
+(``benches/crossings.toml``, which adds these corners to the locked ones). Every
+figure is from the schematic. Rows marked missed are listed in
+``signoff/pending`` under ``crossings`` and are not mended yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_1p08V_85C (bcs passives)
+     - slow_1p08V_85C_bcs
+     - fast_1p32V_m40C_wcs
+   * - residue error (``residue.error_max_mv``, at most 2)
+     - 1.904 mV
+     - 0.376 mV
+     - 0.233 mV
+   * - OTA gain (``ota_ac.dc_gain_db``, at least 62)
+     - 60.9 dB, missed
+     - 71.8 dB
+     - 79.8 dB
+   * - phase margin (``ota_ac.phase_margin_deg``, at least 55)
+     - 70.4 deg
+     - 69.3 deg
+     - 76.1 deg
+   * - CM phase margin (``ota_ac.cm_phase_margin_deg``, at least 55)
+     - 20.6 deg, missed
+     - 56.3 deg
+     - 75.4 deg
+   * - loop unity-gain frequency (``ota_ac.ugf_mhz``)
+     - 211 MHz
+     - 209 MHz
+     - 205 MHz
+   * - CM settling (``cm_settle.settle_ns``, at most 200)
+     - 286.9 ns, missed
+     - 161.9 ns
+     - 224.4 ns, missed
+   * - noise (``noise.input_uv``, at most 250)
+     - 306.1 uV, missed
+     - 304.5 uV, missed
+     - 216.3 uV
+   * - sampled term, Cs and Cp (``noise``)
+     - 235.2 uV, 360 and 186 fF
+     - 233.1 uV, 360 and 173 fF
+     - 167.0 uV, 439 and 184 fF
+   * - start-up current (``startup.current_pct``, 95 to 105)
+     - 100 %
+     - 100 %
+     - 100 %
+   * - comparator decision at 0.1 mV (``comparator.decision_ns``)
+     - 0.538 ns
+     - 0.886 ns
+     - 0.338 ns
+   * - bound after PHI1D (``comparator.bound_ns``)
+     - 0.781 ns
+     - 1.197 ns
+     - 0.508 ns
+   * - sampling time constant (``mdac_sample.sample_tau_ns``, 1 ns at most)
+     - 0.24 ns
+     - 0.35 ns
+     - 0.31 ns
+
+Fast transistors at 1.08 V and 85 C are the weak crossing. The OTA loses gain
+there, the CM loop has little margin left, and the residue error comes to within
+0.1 mV of its limit. The noise misses at both hot crossings with best-case
+capacitors, where the sampled term alone is about 235 uV.
