@@ -245,3 +245,76 @@ Fast transistors at 1.08 V and 85 C are the weak crossing. The OTA loses gain
 there, the CM loop has little margin left, and the residue error comes to within
 0.1 mV of its limit. The noise misses at both hot crossings with best-case
 capacitors, where the sampled term alone is about 235 uV.
+
+Trip point and the bound
+------------------------
+
+``make trip`` runs ``benches/trip.sp`` on the whole stage at both slow corners.
+After nine warm-up conversions it makes twelve trials, each right after a
+conversion at -0.6 V, and bisects the input onto the real trip point of the +0.3 V
+comparator, from a first step of 1 mV down to 0.49 uV. Every trial checks that D
+agrees with the DAC level and that the residue stays within 1.05 Vref. Figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_1p08V_m40C
+     - slow_1p08V_85C
+   * - trip point found, from +0.3 V (``trip_offset_uv``)
+     - -598 uV
+     - -715 uV
+   * - longest decision reached (``decision_max_ns``)
+     - 1.516 ns
+     - 1.216 ns
+   * - bound after PHI1D (``bound_min_ns`` to ``bound_max_ns``)
+     - 1.158 to 1.178 ns
+     - 1.194 to 1.211 ns
+   * - trials released by the bound (``bound_releases``)
+     - 6 of 12
+     - 1 of 12
+   * - decisions after the release against the held bit
+     - 2
+     - 0
+   * - D disagreeing with the DAC (``dac_code_mismatches``)
+     - 0
+     - 0
+   * - largest residue (``residue_max_vref``)
+     - 0.999 Vref
+     - 1.000 Vref
+   * - residue error, largest (``error_max_mv``)
+     - 0.623 mV
+     - 0.252 mV
+   * - first select after PHI2 rises, latest (``dac_delay_max_ns``)
+     - 1.78 ns
+     - 1.80 ns
+   * - cost of the late DAC, bound-released minus DONE-released (``late_dac_cost_mv``)
+     - -0.012 mV
+     - -0.112 mV
+
+A conversion released by the bound costs no measurable residue error at either
+corner, although its DAC closes up to 1.8 ns into PHI2.
+
+Stretched amplify phase
+-----------------------
+
+``make stretched`` runs the residue bench at slow_1p08V_85C with PHI2 and the
+period 10 ns longer (``benches/residue_stretched.sp``, R10). Its largest residue
+error is 0.266 mV (schematic), against 0.262 mV for the residue bench at the same
+corner in the sign-off run, so the error at the end of the normal PHI2 is the
+static error from the OTA's finite gain and the settling error is below the
+difference of these runs. The output common mode drifts by 17.2 mV over the run
+(``cm_drift_mv``) and reaches 11.6 mV from VCM at the end of PHI2.
+
+Mismatch
+--------
+
+``make mismatch`` runs 30 mismatch samples of the residue bench at typical through
+``benches/mismatch.toml``, whose rows hold the residue at +-0.6 V within 1.05 Vref
+in every sample and the residue offset's sigma within 6 mV. ``mismatch-caps`` and
+``mismatch-mos`` repeat it with the other devices' mismatch switched off. None of
+the three was run on this revision, because the CPU time (about 30 runs of 450 s
+each) did not fit beside the sign-off. A two-sample trial of the configuration on
+the first transistor stage ran, and printed an offset of -1.65 and +2.04 mV and
+1.0015 and 1.0037 Vref at the range ends.
