@@ -63,10 +63,12 @@ rdc_cmc_p shift_p xamp.cmc 1e6 noisy=0
 rdc_cmc_n shift_n xamp.cmc 1e6 noisy=0
 
 * At slow_1p08V_m40C the operating point of the amp in its loop fails to converge
-* from any starting guess short of a settled transient. A 10 GOhm shunt from every
-* node to ground lets it converge. At the other corners it moves the phase
-* margins by at most 0.2 degrees and the noise by under 0.01 uV.
-.options rshunt=1e10
+* from any starting guess short of a settled transient. A 1 GOhm shunt from every
+* node to ground lets it converge, also with a planted fault. At the other
+* corners it lowers the CM phase margin by up to 2.4 degrees (slow_1p08V_85C),
+* and moves the other loop figures by under 0.1 dB and 0.1 degree and the noise
+* by under 0.2 uV.
+.options rshunt=1e9
 .control
 op
 let high = v(phi2)

@@ -9,9 +9,9 @@ xc0 VDDD VSS INP INN R0P R0N PHI1D A0 K0 comparator
 xcb VDDD VSS OVP OVN OVN OVN PHI1D BQ BDONE comparator
 xrelease VDDD VSS K3 K2 K1 K0 BDONE OVP OVN REL ARM release
 
-* The five SR latches are alike, so an operating point can leave them all on
-* their metastable point, and at slow_1p08V_m40C their simultaneous fall off it
-* stopped the transient. Each starts with its output low instead, as after a
-* decision for an input below its level.
-.nodeset v(A3)=0 v(A2)=0 v(A1)=0 v(A0)=0 v(BQ)=0
+* The five SR latches are alike, so the operating point leaves them all on their
+* metastable point, and at slow_1p08V_m40C their simultaneous fall off it stopped
+* the transient. Each starts with its output low instead, as after a decision for
+* an input below its level (a nodeset does not move them off that point).
+.ic v(A3)=0 v(A2)=0 v(A1)=0 v(A0)=0 v(BQ)=0
 .ends subadc
