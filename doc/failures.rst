@@ -204,7 +204,7 @@ current design are in the README, from the sign-off run.
      - VCASP and VCASN branches at 5 uA, VCMI at 12.5 uA, amplifier tail 8 uA (183 uW).
    * - After the OTA, CMFB, bias and comparator changes were put together, the overrange and cm_settle runs at slow_1p08V_m40C stopped 2.1 ns in with "timestep too small".
      - The five SR latches are alike, the operating point left them all on their metastable point, and they fell off it together.
-     - A nodeset in the sub-ADC starts every SR latch with its output low.
+     - An ``.ic`` in the sub-ADC starts every SR latch with its output low. A nodeset did not move them off the metastable point, and a run with it failed again in the clean-clone sign-off.
    * - In the same merge the operating point of ota_ac and noise failed at slow_1p08V_m40C with NaN on every node, though each of the OTA, the CMFB and the bias converged alone and a transient from zero settled.
      - Not found. Only a starting guess taken from a settled transient let the operating point converge.
-     - Both decks shunt every node by 10 GOhm (``rshunt``), which moves the phase margins by at most 0.2 degrees and the noise by under 0.01 uV where the operating point converges without it.
+     - Both decks shunt every node by 1 GOhm (``rshunt``). A 10 GOhm shunt converged on the clean design but not with the Miller fault planted. Where the operating point converges without it, 1 GOhm lowers the CM phase margin by up to 2.4 degrees and moves the noise by under 0.2 uV.
