@@ -182,7 +182,10 @@ Crossings
 ``make -j4 crossings`` runs each block's shortest bench and the whole stage's
 residue bench once at the three crossings that the locked corners leave out
 (``benches/crossings.toml``, which adds these corners to the locked ones). Every
-figure is from the schematic. Rows marked missed are listed in
+figure is from the schematic. These runs, and the trip and stretched runs below,
+were made one commit before the SR latches got their ``.ic`` and the AC and noise
+decks their 1 GOhm shunt (they had 10 GOhm), so the ota_ac and noise figures here
+can differ from a rerun by the amounts given in ``doc/failures.rst``. Rows marked missed are listed in
 ``signoff/pending`` under ``crossings`` and are not mended yet.
 
 .. list-table::
