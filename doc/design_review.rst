@@ -208,7 +208,8 @@ found in the fixes when they were read once more.
        cm_settle record starts after 50 ns of EN low, which leaves the CMFB in the
        same state as 1 us did (within 2.2 mV, checked once at slow_1p08V_m40C).
      - cm_settle at every corner prints ``settle_ns`` and the settled CM error;
-       startup at every corner.
+       the residue bench prints ``cm_drift_mv`` under its full-scale inputs, which
+       still drift (``cm_drift`` on ``signoff/pending``); startup at every corner.
    * - L3
      - An input balanced on a comparator's real trip point. The selects waited for
        all four DONE outputs with no bound, so the bottom plates could float through
