@@ -37,44 +37,53 @@ The comparators latch on PHI1D, 150 ps after the sample is frozen. The DAC then 
 
 ## Results
 
-The figures below come from one sign-off run of this revision (`signoff run signoff/megra.toml`, which ended `SIGNOFF OPEN`), and every one of them is from the schematic: no layout is drawn yet. The table is printed by `make results` from that run's `spec/values.csv`. A blank cell is a row that has no bench yet, or one that the specification judges at the typical corner alone. Rows that are missed stand in `signoff/pending` with their reasons.
+The figures below come from one sign-off run of this revision, made by `.ci/run` in a clean clone (`signoff run signoff/megra.toml`, which ended `SIGNOFF OPEN`). Every figure is from the schematic, because no layout is drawn yet, and the view column says so for each row. The table is printed by `make results` from that run's `spec/values.csv`. A blank cell is a row that has no bench yet, or one that the specification judges at the typical corner alone. Rows that are missed stand in `signoff/pending` with their reasons.
 
-| row | limit | unit | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
-|---|---|---|---|---|---|---|
-| function_typical | ≤ 0 | conversions | 0 |  |  |  |
-| function | ≤ 0 | conversions | 0 | 0 | 0 | 0 |
-| residue_error | ≤ 2 | mV | 0.315 | 0.402 | 0.229 | 0.279 |
-| overrange_codes | ≤ 0 | conversions | 0 | 0 | 0 | 0 |
-| overrange_residue | ≤ 1.05 | Vref | 0.9993 | 0.9994 | 1 | 0.9997 |
-| ota_gain | ≥ 62 | dB | 77.96 | 74.98 | 80.77 | 80.8 |
-| ota_phase_margin | ≥ 55 | deg | 65.4 | 68.43 | 67.12 | 62.24 |
-| cm_phase_margin | ≥ 55 | deg | 67.31 | 64.42 | 61.38 | 67.97 |
-| supply_tone | ≤ 0.5 | mV | 0.05671 (worst of 5) |  |  |  |
-| cm_settle | ≤ 200 | ns | 224.4 | 261.9 | 399.4 | 261.9 |
-| startup | ≥ 95 and ≤ 105 | % | 99.99 | 99.98 | 99.98 | 100 |
-| noise | ≤ 250 | uV rms | 284.5 | 319.2 | 270.4 | 271.5 |
-| power | ≤ 5 | mW | 3.507 |  |  |  |
-| model_agreement | ≤ 0.5 | mV |  |  |  |  |
-| logic_bench | ≤ 0 | checks |  |  |  |  |
-| logic_reset | ≤ 0 | outputs |  |  |  |  |
-| flow_slack | ≥ 0 | ns |  |  |  |  |
-| flow_violations | ≤ 0 | violations |  |  |  |  |
-| pipeline_dnl | ≤ 0.5 | LSB |  |  |  |  |
-| pipeline_sndr | ≥ 62 | dB |  |  |  |  |
+| row | limit | unit | view | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
+|---|---|---|---|---|---|---|---|
+| function_typical | ≤ 0 | conversions | schematic | 0 |  |  |  |
+| function | ≤ 0 | conversions | schematic | 0 | 0 | 0 | 0 |
+| residue_error | ≤ 2 | mV | schematic | 0.286 | 0.262 | 0.666 | 0.274 |
+| overrange_codes | ≤ 0 | conversions | schematic | 0 | 0 | 0 | 0 |
+| overrange_residue | ≤ 1.05 | Vref | schematic | 0.9997 | 0.9997 | 0.9992 | 1 |
+| ota_gain | ≥ 62 | dB | schematic | 77.28 | 74.82 | 78.21 | 79.32 |
+| ota_phase_margin | ≥ 55 | deg | schematic | 72.45 | 74.55 | 74.03 | 70.28 |
+| cm_phase_margin | ≥ 55 | deg | schematic | 68.74 | 60.36 | 63.85 | 71.55 |
+| supply_tone | ≤ 0.5 | mV | schematic | 0.03333 (worst of 5) |  |  |  |
+| cm_settle | ≤ 200 | ns | schematic | 149.4 | 124.4 | 124.4 | 174.4 |
+| startup | ≥ 95 and ≤ 105 | % | schematic | 100 | 100 | 100 | 100 |
+| noise | ≤ 250 | uV rms | schematic | 258.9 | 270.2 | 225.2 | 245.7 |
+| power | ≤ 5 | mW | schematic | 3.668 |  |  |  |
+| model_agreement | ≤ 0.5 | mV |  |  |  |  |  |
+| logic_bench | ≤ 0 | checks |  |  |  |  |  |
+| logic_reset | ≤ 0 | outputs |  |  |  |  |  |
+| flow_slack | ≥ 0 | ns |  |  |  |  |  |
+| flow_violations | ≤ 0 | violations |  |  |  |  |  |
+| pipeline_dnl | ≤ 0.5 | LSB |  |  |  |  |  |
+| pipeline_sndr | ≥ 62 | dB |  |  |  |  |  |
 
-A few more figures of the same run, from the residue, ota_ac and power benches (schematic):
+The noise row misses 250 uV at slow_1p08V_85C and typ_1p20V_27C. At slow_1p08V_85C the sampled term alone is about 206 uV, and three recorded attempts on the OTA and the MDAC's amplify-phase switches left the amplify phase at about 175 uV against the 142 uV it would need (`doc/recorded.rst`, noise attempts). The row stays in `signoff/pending` with its best figure.
+
+A few more figures of the same run, from the ota_ac, noise, cm_settle and residue benches (schematic):
 
 | figure | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|
-| loop unity-gain frequency, beta x GBW (MHz) | 198 | 155 | 152 | 252 |
-| amplify-phase noise, input-referred (uV rms) | 215 | 246 | 215 | 216 |
-| sampled kT/C noise, input-referred (uV rms) | 186 | 204 | 164 | 164 |
-| comparator decision at an input on a level (ns) | 0.61 | 1.05 | 0.94 | 0.37 |
-| first DAC select after PHI2 rises (ns) | 0.92 | 1.45 | 1.33 | 0.64 |
-| charge taken by one load in PHI2, largest (fC) | 178 | 201 | 162 | 158 |
+| loop unity-gain frequency at beta 0.25 to 0.27 (MHz) | 200 | 157 | 148 | 255 |
+| CM loop unity-gain frequency (MHz) | 59 | 39 | 43 | 79 |
+| amplify-phase noise, input-referred (uV rms) | 164 | 175 | 152 | 157 |
+| sampled noise, input-referred (uV rms) | 200 | 206 | 166 | 189 |
+| Cs / Cf / Cp per side, measured (fF) | 400 / 199 / 173 | 439 / 220 / 167 | 439 / 220 / 167 | 360 / 175 / 185 |
+| feedback factor in PHI2, measured | 0.260 | 0.267 | 0.268 | 0.252 |
+| settled output CM error, end of PHI1 / PHI2 (mV) | 2.3 / -3.6 | -3.0 / 6.4 | -1.0 / 5.3 | 10.4 / -19.4 |
+| output CM drift over the residue run (mV) | 5.9 | 19.5 | 45.0 | 3.3 |
+| comparator decision at an input on a level (ns) | 0.45 | 0.78 | 0.87 | 0.29 |
+| first DAC select after PHI2 rises (ns) | 0.93 | 1.43 | 1.52 | 0.67 |
+| charge taken by one load in PHI2, largest (fC) | 175 | 190 | 180 | 158 |
 | v(VREFP) - v(VREFN) at the end of PHI2 (mV) | 399.94 | 399.95 | 399.95 | 399.94 |
 
-At typical the stage draws 3.12 mW from VDDA, 0.39 mW from VDDD and 3 uW from the reference pins. The noise row is an estimate from `.noise` of the amplify phase plus the sampled term 2kT(Cs + Cf + Cp)/Cs^2 with Cp = 70 fF, as ngspice has no periodic noise analysis.
+At typical the stage draws 3.15 mW from VDDA, 0.51 mW from VDDD and 2 uW from the reference pins.
+
+The noise row is an estimate, because ngspice has no periodic noise analysis. It adds `.noise` of the amplify phase to the sampled term 2kT(Cs + Cf + Cp)/Cs^2, where the noise deck measures Cs, Cf and the summing-node capacitance Cp at its own corner with antiphase currents into both summing nodes. The leakage of the open top-plate switches is integrated only above 2 MHz, because PHI1 resets that node every 25 ns, while every other device, the OTA's 1/f noise included, counts from 1 kHz. The bench loads the outputs with a plain 400 fF per side, so OTA noise above the next stage's sampling bandwidth is counted too.
 
 ![Output code and residue against the input, ramp bench at typ_1p20V_27C](doc/ramp.png)
 
@@ -86,45 +95,57 @@ Every deck prints the CPU time of its ngspice run, and `make ci-time` lists them
 
 | bench | run | CPU s |
 |---|---|---|
-| cm_settle | fast_1p32V_m40C | 627.3 |
-| cm_settle | slow_1p08V_85C | 419.5 |
-| cm_settle | slow_1p08V_m40C | 488.3 |
-| cm_settle | typ_1p20V_27C | 480.4 |
-| noise | fast_1p32V_m40C | 3.2 |
-| noise | slow_1p08V_85C | 3.2 |
-| noise | slow_1p08V_m40C | 3.1 |
-| noise | typ_1p20V_27C | 2.3 |
-| ota_ac | fast_1p32V_m40C | 1.8 |
-| ota_ac | slow_1p08V_85C | 2.8 |
-| ota_ac | slow_1p08V_m40C | 2.5 |
-| ota_ac | typ_1p20V_27C | 1.6 |
-| overrange | fast_1p32V_m40C | 245.9 |
-| overrange | slow_1p08V_85C | 210.6 |
-| overrange | slow_1p08V_m40C | 224.6 |
-| overrange | typ_1p20V_27C | 224.2 |
-| power | typ_1p20V_27C | 302.0 |
-| ramp | fast_1p32V_m40C | 319.4 |
-| ramp | slow_1p08V_85C | 267.5 |
-| ramp | slow_1p08V_m40C | 289.4 |
-| ramp | typ_1p20V_27C | 309.9 |
-| residue | fast_1p32V_m40C | 337.8 |
-| residue | slow_1p08V_85C | 309.4 |
-| residue | slow_1p08V_m40C | 320.9 |
-| residue | typ_1p20V_27C | 326.3 |
-| startup | fast_1p32V_m40C | 10.8 |
-| startup | slow_1p08V_85C | 11.5 |
-| startup | slow_1p08V_m40C | 10.4 |
-| startup | typ_1p20V_27C | 10.3 |
-| supply_tone | typ_1p20V_27C_sample_1 | 789.5 |
-| supply_tone | typ_1p20V_27C_sample_2 | 800.9 |
-| supply_tone | typ_1p20V_27C_sample_3 | 824.5 |
-| supply_tone | typ_1p20V_27C_sample_4 | 840.1 |
-| supply_tone | typ_1p20V_27C_sample_5 | 936.8 |
+| cm_settle | fast_1p32V_m40C | 171.1 |
+| cm_settle | slow_1p08V_85C | 146.6 |
+| cm_settle | slow_1p08V_m40C | 164.1 |
+| cm_settle | typ_1p20V_27C | 149.0 |
+| noise | fast_1p32V_m40C | 33.9 |
+| noise | slow_1p08V_85C | 36.0 |
+| noise | slow_1p08V_m40C | 37.9 |
+| noise | typ_1p20V_27C | 38.3 |
+| ota_ac | fast_1p32V_m40C | 19.6 |
+| ota_ac | slow_1p08V_85C | 14.7 |
+| ota_ac | slow_1p08V_m40C | 18.6 |
+| ota_ac | typ_1p20V_27C | 22.7 |
+| overrange | fast_1p32V_m40C | 375.1 |
+| overrange | slow_1p08V_85C | 324.1 |
+| overrange | slow_1p08V_m40C | 345.2 |
+| overrange | typ_1p20V_27C | 332.1 |
+| power | typ_1p20V_27C | 193.3 |
+| ramp | fast_1p32V_m40C | 512.5 |
+| ramp | slow_1p08V_85C | 437.1 |
+| ramp | slow_1p08V_m40C | 469.6 |
+| ramp | typ_1p20V_27C | 441.9 |
+| residue | fast_1p32V_m40C | 559.1 |
+| residue | slow_1p08V_85C | 456.0 |
+| residue | slow_1p08V_m40C | 516.8 |
+| residue | typ_1p20V_27C | 480.4 |
+| startup | fast_1p32V_m40C | 19.9 |
+| startup | slow_1p08V_85C | 15.8 |
+| startup | slow_1p08V_m40C | 16.4 |
+| startup | typ_1p20V_27C | 17.0 |
+| supply_tone | typ_1p20V_27C_sample_1 | 1018.9 |
+| supply_tone | typ_1p20V_27C_sample_2 | 1017.0 |
+| supply_tone | typ_1p20V_27C_sample_3 | 1014.3 |
+| supply_tone | typ_1p20V_27C_sample_4 | 1013.5 |
+| supply_tone | typ_1p20V_27C_sample_5 | 1010.3 |
 
-34 runs, 9959 s in all, at least 20.7 min on 8 cores
+34 runs, 11439 s in all, at least 23.8 min on 8 cores
 
-signoff runs eight decks at a time, so the sign-off takes about 27 minutes on 8 cores, set by the longest supply_tone sample and cm_settle runs.
+signoff runs eight decks at a time, and the five supply_tone samples are the longest runs.
 
+### Recorded runs
+
+These runs stay outside CI, and `doc/recorded.rst` keeps their figures, misses included.
+
+| command | what it runs |
+|---|---|
+| `make comparator-cm` | one comparator with the ladder and the bound replica at slow_1p08V_m40C: trip point, decision time, bound, memory, R3 common-mode shift |
+| `make mdac-sample` | the MDAC alone at every corner: sampling time constant, PHI1D delay, DAC settling |
+| `make trip` | the whole stage at both slow corners, with the input bisected onto the +0.3 V comparator's trip point after -0.6 V conversions |
+| `make stretched` | the residue bench at slow_1p08V_85C with PHI2 10 ns longer, which separates settling from static error |
+| `make -j4 crossings` | each block's shortest bench and the residue bench at fast_1p08V_85C, slow_1p08V_85C_bcs and fast_1p32V_m40C_wcs |
+| `make mismatch` | 30 mismatch samples of the residue bench at typical: every device, capacitors alone and MOS alone |
 
 ## Getting started
 
@@ -145,11 +166,11 @@ The project needs `signoff` (read `signoff help`), which runs every bench at eve
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells: comparator, ladder, mdac, ota, cmfb, bias |
+| cells/ | xschem leaf cells: comparator, ladder, release, mdac, ota, cmfb, bias |
 | spice/ | hand-written levels above them: sub-ADC, logic co-simulation, amplifier, stage top |
 | rtl/ | decode and switch-control logic |
 | benches/ | ngspice decks, their shared sources and load, and the scripts that turn records into figures |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| tests/ | tests of the measurement scripts and the logic |
+| tests/ | tests of the measurement scripts and the logic, and the planted faults (tests/cases/faults) |
 | tools/ | CPU-time log and the ramp plot |
 | doc/ | design review, design failures, runs recorded outside CI |
