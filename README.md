@@ -132,7 +132,7 @@ Every deck prints the CPU time of its ngspice run, and `make ci-time` lists them
 
 34 runs, 11439 s in all, at least 23.8 min on 8 cores
 
-signoff runs eight decks at a time, and the five supply_tone samples are the longest runs.
+signoff runs eight decks at a time, and the five supply_tone samples are the longest runs. The clean-clone `.ci/run` took about 30 minutes on 8 cores, 1782 s of it in the spec check.
 
 ### Recorded runs
 
