@@ -74,15 +74,12 @@ mismatch: mismatch-all mismatch-caps mismatch-mos
 mismatch-all: all
 	signoff sim benches/mismatch.toml residue --corner $(MISMATCH_CORNER) --samples 30 -j 4 --out build/mismatch/all
 
-mismatch-caps: all
-	@mkdir -p build/mismatch-caps
-	for cell in $(CELLS); do sed -E 's/^(X\S+ .* (sg13_lv_[np]mos|rppd) .*)$$/\1 mm_ok=0/' build/netlist/$$cell.spice > build/mismatch-caps/$$cell.spice; done
-	signoff sim benches/mismatch.toml residue -D devices=mismatch-caps --corner $(MISMATCH_CORNER) --samples 30 -j 4 --out build/mismatch/caps
-
-mismatch-mos: all
-	@mkdir -p build/mismatch-mos
-	for cell in $(CELLS); do sed -E 's/^(X\S+ .* (cap_cmim|rppd) .*)$$/\1 mm_ok=0/' build/netlist/$$cell.spice > build/mismatch-mos/$$cell.spice; done
-	signoff sim benches/mismatch.toml residue -D devices=mismatch-mos --corner $(MISMATCH_CORNER) --samples 30 -j 4 --out build/mismatch/mos
+MISMATCH_OFF_caps := sg13_lv_[np]mos|rppd
+MISMATCH_OFF_mos := cap_cmim|rppd
+mismatch-caps mismatch-mos: mismatch-%: all
+	@mkdir -p build/mismatch-$*
+	for cell in $(CELLS); do sed -E 's/^(X\S+ .* ($(MISMATCH_OFF_$*)) .*)$$/\1 mm_ok=0/' build/netlist/$$cell.spice > build/mismatch-$*/$$cell.spice; done
+	signoff sim benches/mismatch.toml residue -D devices=mismatch-$* --corner $(MISMATCH_CORNER) --samples 30 -j 4 --out build/mismatch/$*
 
 # CPU time of every bench run of the last sign-off, and the CI time it projects
 ci-time:
