@@ -5,9 +5,13 @@ CONFIG := signoff/megra.toml
 RECORDED := benches/recorded.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample stretched trip crossings mismatch ci-time plots results clean
+DRAWN := ota cmfb bias
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
-all: netlists rtl
+.PHONY: all netlists rtl layout layout-png test ramp signoff comparator-cm mdac-sample stretched trip crossings mismatch ci-time plots results clean
+
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +20,21 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.spice $*.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit line" >&2; rm -f $@; exit 1; }
+
+# the drawn OTA core, one Magic run for its three cells; Magic leaves EXTBlock out
+# of the rppd resistors, so it is added to the GDS afterwards
+layout: $(GDS)
+
+$(GDS) &: layout/ota_core.tcl layout/extblock.py $(patsubst %,build/netlist/%.spice,$(DRAWN))
+	@mkdir -p build/gds && rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl < /dev/null > build/gds/magic.log 2>&1 || { tail -20 build/gds/magic.log; exit 1; }
+	@for cell in $(DRAWN); do test -s build/gds/$$cell.gds || { echo "build/gds/$$cell.gds not written" >&2; tail -20 build/gds/magic.log; exit 1; }; done
+	python3 layout/extblock.py $(GDS)
+
+layout-png: doc/ota_core.png
+
+doc/ota_core.png: $(GDS) layout/plot.py
+	python3 layout/plot.py $@ $(GDS)
 
 rtl: build/rtl/megra_logic.vvp
 

@@ -6,7 +6,6 @@ S {}
 E {}
 T {bias generator for the OTA and CMFB, gated by EN} -400 -600 0 0 0.3 0.3 {}
 T {as and ad are left unset, so the PDK model estimates junction areas from w and ng} -400 -575 0 0 0.3 0.3 {}
-T {CW capacitors are wire-load estimates} -400 -550 0 0 0.3 0.3 {}
 C {iopin.sym} -360 -480 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -360 -450 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -360 -420 0 0 {name=p3 lab=EN}
@@ -520,67 +519,3 @@ C {lab_pin.sym} 4220 3030 0 0 {name=l391 sig_type=std_logic lab=LATEB}
 C {lab_pin.sym} 4180 3060 0 0 {name=l392 sig_type=std_logic lab=LATE}
 C {lab_pin.sym} 4220 3090 0 0 {name=l393 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4220 3060 0 0 {name=l394 sig_type=std_logic lab=VDDA}
-T {wire-load estimates} -60 3370 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 3480 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 3450 0 0 {name=l395 sig_type=std_logic lab=STU}
-C {lab_pin.sym} 0 3510 0 0 {name=l396 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 200 3480 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 3450 0 0 {name=l397 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 200 3510 0 0 {name=l398 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 3480 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 3450 0 0 {name=l399 sig_type=std_logic lab=NRO}
-C {lab_pin.sym} 400 3510 0 0 {name=l400 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 600 3480 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 3450 0 0 {name=l401 sig_type=std_logic lab=NC}
-C {lab_pin.sym} 600 3510 0 0 {name=l402 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 3480 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 3450 0 0 {name=l403 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 800 3510 0 0 {name=l404 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1000 3480 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 3450 0 0 {name=l405 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1000 3510 0 0 {name=l406 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 3480 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 3450 0 0 {name=l407 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 1200 3510 0 0 {name=l408 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1400 3480 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 3450 0 0 {name=l409 sig_type=std_logic lab=RT}
-C {lab_pin.sym} 1400 3510 0 0 {name=l410 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1600 3480 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 3450 0 0 {name=l411 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1600 3510 0 0 {name=l412 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 3480 0 0 {name=CW10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 3450 0 0 {name=l413 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 1800 3510 0 0 {name=l414 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 3480 0 0 {name=CW11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 3450 0 0 {name=l415 sig_type=std_logic lab=EDB}
-C {lab_pin.sym} 2000 3510 0 0 {name=l416 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2200 3480 0 0 {name=CW12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 3450 0 0 {name=l417 sig_type=std_logic lab=EDD}
-C {lab_pin.sym} 2200 3510 0 0 {name=l418 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2400 3480 0 0 {name=CW13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 3450 0 0 {name=l419 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 2400 3510 0 0 {name=l420 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 3480 0 0 {name=CW14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 3450 0 0 {name=l421 sig_type=std_logic lab=BOOSTB}
-C {lab_pin.sym} 2600 3510 0 0 {name=l422 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2800 3480 0 0 {name=CW15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 3450 0 0 {name=l423 sig_type=std_logic lab=ELB}
-C {lab_pin.sym} 2800 3510 0 0 {name=l424 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3000 3480 0 0 {name=CW16 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 3450 0 0 {name=l425 sig_type=std_logic lab=ELD}
-C {lab_pin.sym} 3000 3510 0 0 {name=l426 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3200 3480 0 0 {name=CW17 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3200 3450 0 0 {name=l427 sig_type=std_logic lab=LATE}
-C {lab_pin.sym} 3200 3510 0 0 {name=l428 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3400 3480 0 0 {name=CW18 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3400 3450 0 0 {name=l429 sig_type=std_logic lab=LATEB}
-C {lab_pin.sym} 3400 3510 0 0 {name=l430 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3600 3480 0 0 {name=CW19 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3600 3450 0 0 {name=l431 sig_type=std_logic lab=XPB}
-C {lab_pin.sym} 3600 3510 0 0 {name=l432 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3800 3480 0 0 {name=CW20 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3800 3450 0 0 {name=l433 sig_type=std_logic lab=YNB}
-C {lab_pin.sym} 3800 3510 0 0 {name=l434 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4000 3480 0 0 {name=CW21 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 3450 0 0 {name=l435 sig_type=std_logic lab=RTB}
-C {lab_pin.sym} 4000 3510 0 0 {name=l436 sig_type=std_logic lab=VSS}

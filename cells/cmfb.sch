@@ -6,7 +6,6 @@ S {}
 E {}
 T {switched-capacitor CMFB with fast start and a CM error amplifier on the refresh level} -400 -600 0 0 0.3 0.3 {}
 T {as and ad are left unset, so the PDK model estimates junction areas from w and ng} -400 -575 0 0 0.3 0.3 {}
-T {CW capacitors are wire-load estimates} -400 -550 0 0 0.3 0.3 {}
 C {iopin.sym} -360 -480 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -360 -450 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -360 -420 0 0 {name=p3 lab=OUTP}
@@ -291,52 +290,3 @@ C {lab_pin.sym} 1020 3030 0 0 {name=l205 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 980 3060 0 0 {name=l206 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1020 3090 0 0 {name=l207 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1020 3060 0 0 {name=l208 sig_type=std_logic lab=VDDA}
-T {wire-load estimates} -60 3370 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 3480 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 3450 0 0 {name=l209 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 0 3510 0 0 {name=l210 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 200 3480 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 3450 0 0 {name=l211 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 200 3510 0 0 {name=l212 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 3480 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 3450 0 0 {name=l213 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 400 3510 0 0 {name=l214 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 600 3480 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 3450 0 0 {name=l215 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 600 3510 0 0 {name=l216 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 3480 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 3450 0 0 {name=l217 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 800 3510 0 0 {name=l218 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1000 3480 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 3450 0 0 {name=l219 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 1000 3510 0 0 {name=l220 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 3480 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 3450 0 0 {name=l221 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1200 3510 0 0 {name=l222 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1400 3480 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 3450 0 0 {name=l223 sig_type=std_logic lab=PHI2B}
-C {lab_pin.sym} 1400 3510 0 0 {name=l224 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1600 3480 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 3450 0 0 {name=l225 sig_type=std_logic lab=FS}
-C {lab_pin.sym} 1600 3510 0 0 {name=l226 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 3480 0 0 {name=CW10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 3450 0 0 {name=l227 sig_type=std_logic lab=FSB}
-C {lab_pin.sym} 1800 3510 0 0 {name=l228 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 3480 0 0 {name=CW11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 3450 0 0 {name=l229 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 2000 3510 0 0 {name=l230 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2200 3480 0 0 {name=CW12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 3450 0 0 {name=l231 sig_type=std_logic lab=TE}
-C {lab_pin.sym} 2200 3510 0 0 {name=l232 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2400 3480 0 0 {name=CW13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 3450 0 0 {name=l233 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 2400 3510 0 0 {name=l234 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 3480 0 0 {name=CW14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 3450 0 0 {name=l235 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 2600 3510 0 0 {name=l236 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2800 3480 0 0 {name=CW15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 3450 0 0 {name=l237 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 2800 3510 0 0 {name=l238 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3000 3480 0 0 {name=CW16 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 3450 0 0 {name=l239 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 3000 3510 0 0 {name=l240 sig_type=std_logic lab=VSS}

@@ -7,7 +7,6 @@ E {}
 T {folded-cascode OTA with PMOS second stage and Miller compensation} -400 -600 0 0 0.3 0.3 {}
 T {CMC acts on the folding sources through MCM and MCD: an NMOS gate on the folding or sink side would give positive CM feedback through the inverting second stage} -400 -575 0 0 0.3 0.3 {}
 T {as and ad are left unset, so the PDK model estimates junction areas from w and ng} -400 -550 0 0 0.3 0.3 {}
-T {CW capacitors are wire-load estimates} -400 -525 0 0 0.3 0.3 {}
 C {iopin.sym} -360 -480 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -360 -450 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -360 -420 0 0 {name=p3 lab=INP}
@@ -193,31 +192,3 @@ C {lab_pin.sym} 1100 990 0 0 {name=l114 sig_type=std_logic lab=VCASP}
 C {sg13g2_pr/cap_cmim.sym} 1300 960 0 0 {name=CDCN model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 930 0 0 {name=l115 sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 1300 990 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {wire-load estimates} 1340 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 960 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 930 0 0 {name=l117 sig_type=std_logic lab=N1P}
-C {lab_pin.sym} 1400 990 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1600 960 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 930 0 0 {name=l119 sig_type=std_logic lab=N1N}
-C {lab_pin.sym} 1600 990 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 960 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 930 0 0 {name=l121 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 1800 990 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 960 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 930 0 0 {name=l123 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 2000 990 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2200 960 0 0 {name=CW5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 930 0 0 {name=l125 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 2200 990 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2400 960 0 0 {name=CW6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 930 0 0 {name=l127 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 2400 990 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 960 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 930 0 0 {name=l129 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 2600 990 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2800 960 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 930 0 0 {name=l131 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 2800 990 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3000 960 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 930 0 0 {name=l133 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 3000 990 0 0 {name=l134 sig_type=std_logic lab=VSS}
