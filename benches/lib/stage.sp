@@ -2,6 +2,11 @@
 
 .include nextload.sp
 
+* With the extracted OTA core the operating point at slow_1p08V_m40C fails to
+* converge through gmin and source stepping. A 1 GOhm shunt from every node lets
+* it converge. It leaks under 10 uV from a summing node in one phase.
+.options rshunt=1e9
+
 * references through 5 Ohm
 vrefp_source refp_source 0 0.8
 rrefp refp_source vrefp 5
