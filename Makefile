@@ -5,7 +5,7 @@ CONFIG := signoff/megra.toml
 RECORDED := benches/recorded.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample stretched trip crossings mismatch ci-time plots results clean
+.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample stretched trip overrange-trip crossings mismatch ci-time plots results clean
 
 all: netlists rtl
 
@@ -49,6 +49,11 @@ stretched: all
 trip: all
 	signoff sim $(RECORDED) trip --corner slow_1p08V_m40C --out build/signoff/trip_slow_1p08V_m40C
 	signoff sim $(RECORDED) trip --corner slow_1p08V_85C --out build/signoff/trip_slow_1p08V_85C
+
+# the same bisection with every level moved by +60 mV and then by -60 mV
+overrange-trip: all
+	signoff sim $(RECORDED) overrange_trip --corner slow_1p08V_m40C --out build/signoff/overrange_trip_slow_1p08V_m40C
+	signoff sim $(RECORDED) overrange_trip --corner slow_1p08V_85C --out build/signoff/overrange_trip_slow_1p08V_85C
 
 # each block's shortest bench and the whole stage's residue bench at the crossings,
 # one run a job (make -j4 crossings), each in its own folder
