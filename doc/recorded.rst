@@ -299,6 +299,105 @@ from the schematic.
 A conversion released by the bound costs no measurable residue error at either
 corner, although its DAC closes up to 1.8 ns into PHI2.
 
+Overrange trip point and the bound
+----------------------------------
+
+``make overrange-trip`` runs ``benches/overrange_trip.sp`` on the whole stage at
+both slow corners. Every decision level is moved as in the overrange bench, by a
+source of half the shift on each comparator's REFP and another on its REFN, first
+by +60 mV for 16 trials and then by -60 mV for 16 more. In each half the input is
+bisected onto the real trip point of the moved +0.3 V level (0.36 V, then 0.24 V),
+each trial right after a conversion at -0.6 V, from a first step of 2 mV down to
+0.12 uV. The second half starts from where the first ended.
+
+In the release cell NK falls when all four DONE outputs are high and BLN falls at
+the bound. We count a trial as released by the bound only when REL rose while NK
+was still high, because the four DONE outputs cannot have made that edge. A trial
+where BLN fell first but NK fell before REL rose is counted as bound first, since
+both edges may have shaped the release. D is checked against the DAC level read
+back from the residue, and every -0.6 V conversion against the code that the moved
+levels give.
+
+The figures are from the schematic, from
+``signoff sim benches/recorded.toml overrange_trip --corner CORNER`` at commit
+520e68a, with the records in ``build/overrange/run_520e68a_CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_1p08V_m40C
+     - slow_1p08V_85C
+   * - trip point found, from the level moved by +60 mV (``trip_offset_raised_uv``)
+     - -655 uV
+     - -748 uV
+   * - trip point found, from the level moved by -60 mV (``trip_offset_lowered_uv``)
+     - -570 uV
+     - -663 uV
+   * - trials with the bound ahead of all four DONE, +60 / -60 mV (``bound_first_*``)
+     - 11 / 10 of 16
+     - 3 / 5 of 16
+   * - trials released by the bound, +60 / -60 mV (``bound_releases_*``)
+     - 8 / 9 of 16
+     - 1 / 3 of 16
+   * - REL after BLN in those trials (``bound_to_release_min_ps`` to ``_max_ps``)
+     - 83 to 85 ps
+     - 83 to 87 ps
+   * - REL ahead of all four DONE in those trials, least (``all_done_after_release_min_ps``)
+     - 46 ps
+     - 3 ps
+   * - REL after all four DONE where they came first, least (``all_done_to_release_min_ps``)
+     - 52 ps
+     - 52 ps
+   * - decisions after the release against the held bit
+     - 3
+     - 1
+   * - D disagreeing with the DAC (``dac_code_mismatches``)
+     - 0
+     - 0
+   * - codes off the moved levels (``code_errors``)
+     - 0
+     - 0
+   * - largest residue, every conversion (``residue_max_vref``)
+     - 0.999 Vref
+     - 1.000 Vref
+   * - largest residue of a trial released by the bound (``bound_residue_max_vref``)
+     - 0.802 Vref
+     - 0.203 Vref
+   * - residue error, largest (``error_max_mv``)
+     - 0.660 mV
+     - 0.307 mV
+   * - longest decision reached (``decision_max_ns``)
+     - 1.886 ns
+     - 1.309 ns
+   * - bound after PHI1D (``bound_min_ns`` to ``bound_max_ns``)
+     - 1.158 to 1.177 ns
+     - 1.191 to 1.211 ns
+   * - first select after PHI2 rises, latest (``dac_delay_max_ns``)
+     - 1.78 ns
+     - 1.82 ns
+   * - cost of the late DAC, bound-released minus DONE-released (``late_dac_cost_mv``)
+     - -0.017 mV
+     - -0.072 mV
+   * - CPU time (``cpu_s``)
+     - 860 s
+     - 844 s
+
+With the levels moved either way the bound releases the code at both corners,
+and in every such trial REL comes 83 to 87 ps after BLN, the delay of a release by
+the bound alone. A release by the four DONE outputs comes at least 52 ps after
+NK falls, so even the closest case at 85 C, where NK fell 3 ps after REL, cannot
+have been released by DONE. In four trials the comparator decided after the
+release against the bit that the register held. D followed the held bit there and
+the DAC agreed with it, so the residue stayed on 2Vin - D Vref.
+
+Fewer trials reach the bound at 85 C. There the last eight trials of each half
+decided in 1.00 to 1.31 ns, against a bound at 1.19 to 1.21 ns. Every bound
+release at 85 C gave the code whose residue is about 0.2 Vref, so the 0.8 Vref
+residue after a bound release (D = 1 at the raised level, or D = 2 at the lowered
+one) was reached only at slow_1p08V_m40C, where it stayed within the
+specification's 1.05 Vref.
+
 Stretched amplify phase
 -----------------------
 
