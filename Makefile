@@ -9,7 +9,7 @@ DRAWN := ota cmfb bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
-.PHONY: all netlists rtl layout layout-png test ramp signoff comparator-cm mdac-sample stretched trip crossings mismatch ci-time plots results clean
+.PHONY: all netlists rtl layout layout-png test ramp signoff comparator-cm mdac-sample stretched trip overrange-trip crossings mismatch ci-time plots results clean
 
 all: netlists rtl layout
 
@@ -68,6 +68,11 @@ stretched: all
 trip: all
 	signoff sim $(RECORDED) trip --corner slow_1p08V_m40C --out build/signoff/trip_slow_1p08V_m40C
 	signoff sim $(RECORDED) trip --corner slow_1p08V_85C --out build/signoff/trip_slow_1p08V_85C
+
+# the same bisection with every level moved by +60 mV and then by -60 mV
+overrange-trip: all
+	signoff sim $(RECORDED) overrange_trip --corner slow_1p08V_m40C --out build/signoff/overrange_trip_slow_1p08V_m40C
+	signoff sim $(RECORDED) overrange_trip --corner slow_1p08V_85C --out build/signoff/overrange_trip_slow_1p08V_85C
 
 # each block's shortest bench and the whole stage's residue bench at the crossings,
 # one run a job (make -j4 crossings), each in its own folder
