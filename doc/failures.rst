@@ -208,3 +208,19 @@ current design are in the README, from the sign-off run.
    * - In the same merge the operating point of ota_ac and noise failed at slow_1p08V_m40C with NaN on every node, though each of the OTA, the CMFB and the bias converged alone and a transient from zero settled.
      - Not found. Only a starting guess taken from a settled transient let the operating point converge.
      - Both decks shunt every node by 1 GOhm (``rshunt``). A 10 GOhm shunt converged on the clean design but not with the Miller fault planted. Where the operating point converges without it, 1 GOhm lowers the CM phase margin by up to 2.4 degrees and moves the noise by under 0.2 uV.
+   * - The first drawing of the OTA split every device into units with twice the schematic's finger width. The extracted core then ran CMC 48 mV higher than the schematic at slow_1p08V_85C.
+     - Narrow-width and diffusion-length effects differ between 5 um and 10 um fingers, so the drawn mirrors copied other currents than the simulated ones.
+     - Every drawn unit keeps the schematic's finger width, and the script refuses a split that does not divide the finger count.
+   * - On the extracted core the CM phase margin fell from 61.0 degrees (schematic) to 45.2 degrees at slow_1p08V_85C, the other corners stayed above 55.
+     - About 10 degrees come from the extraction itself, which gives every finger its own instance (an exploded copy of the schematic reads 50.6 degrees). Wiring on VBPC and on the 200 um tracks of the first layout took the rest. Grounding VBN in AC restored 58.8 degrees: the input CM at the tail reaches VBN through the Cgd of MT, and the tail current then follows it.
+     - Rows at most 120 um wide with the VBPC and pair devices next to the spine (47.0 degrees), MCM 7/0.25 with MCD 20/0.25 for a higher VBPC pole, and 4.5 pF on VBN (56.7 degrees at slow_1p08V_85C).
+   * - KLayout reported latch-up spacing (LU.a, LU.b) in the bias and CMFB cells.
+     - The substrate and well ties ran along the bottom of each wiring channel, over 20 um from devices in rows with many tracks.
+     - A tie inside every row at least every 12 um.
+   * - KLayout reported EXTBlock spacing (EXTB.b) between neighbouring resistors of the bias cell.
+     - The rows of passives used the 0.6 um device gap, and each EXTBlock grows 0.18 um beyond its resistor.
+     - A 1.5 um gap between passives.
+   * - With the extracted core the residue bench stopped at its operating point at slow_1p08V_m40C ("timestep too small" after source stepping).
+     - Not found.
+     - Every whole-stage bench shunts each node by 1 GOhm, as ota_ac and noise already did.
+
