@@ -205,13 +205,13 @@ C {lab_pin.sym} 4620 930 0 0 {name=l145 sig_type=std_logic lab=BX4L}
 C {lab_pin.sym} 4580 960 0 0 {name=l146 sig_type=std_logic lab=LATEB}
 C {lab_pin.sym} 4620 990 0 0 {name=l147 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 4620 960 0 0 {name=l148 sig_type=std_logic lab=VDDA}
-T {VCASP, 5 uA: MPB copies the OTA cascode density in one 3.7 um finger, MPA in triode adds the 0.27 V the folding sources need; 15 boost copies} -60 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MC1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VCASP, about 6 uA: MPB copies the OTA cascode density in one 3.7 um finger, MPA in triode adds about 0.23 V for the folding sources; 15 boost copies. MC1 is 2/2 rather than 1/1, because the narrow device fed 0.13 of MO2's current at slow and -40 C but 0.18 at fast and 85 C, which moved VCASP against the folding sources. MPA is no narrower because at fast, 85 C and 1.08 V the folding sources and cascodes share only the 0.43 V between VDDA and M7's gate} -60 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=MC1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 0 {name=l149 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} -20 1380 0 0 {name=l150 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1410 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1380 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1380 0 0 {name=MPA l=1u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1380 0 0 {name=MPA l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1350 0 0 {name=l153 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 180 1380 0 0 {name=l154 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 220 1410 0 0 {name=l155 sig_type=std_logic lab=VDDA}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 420 1350 0 0 {name=l157 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 380 1380 0 0 {name=l158 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 420 1410 0 0 {name=l159 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 420 1380 0 0 {name=l160 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1380 0 0 {name=MB5 l=1u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1380 0 0 {name=MB5 l=2u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1350 0 0 {name=l161 sig_type=std_logic lab=BX5}
 C {lab_pin.sym} 580 1380 0 0 {name=l162 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 1410 0 0 {name=l163 sig_type=std_logic lab=VSS}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 1020 1350 0 0 {name=l169 sig_type=std_logic lab=BX5}
 C {lab_pin.sym} 980 1380 0 0 {name=l170 sig_type=std_logic lab=BOOSTB}
 C {lab_pin.sym} 1020 1410 0 0 {name=l171 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 1020 1380 0 0 {name=l172 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1380 0 0 {name=MPAB l=1u w=11.25u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1380 0 0 {name=MPAB l=1u w=22.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1350 0 0 {name=l173 sig_type=std_logic lab=XPB}
 C {lab_pin.sym} 1180 1380 0 0 {name=l174 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 1220 1410 0 0 {name=l175 sig_type=std_logic lab=VDDA}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 1820 1770 0 0 {name=l225 sig_type=std_logic lab=BX8}
 C {lab_pin.sym} 1780 1800 0 0 {name=l226 sig_type=std_logic lab=BOOSTB}
 C {lab_pin.sym} 1820 1830 0 0 {name=l227 sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 1820 1800 0 0 {name=l228 sig_type=std_logic lab=VDDA}
-T {VCMI, 12.5 uA: MR1 copies the input-pair density in one 4 um finger, MRT adds the tail headroom; 11 boost copies} -60 2110 0 0 0.2 0.2 {}
+T {VCMI, 12.5 uA: MR1 copies the input-pair density in one 4 um finger, MRT adds the tail headroom; 11 boost copies. MRT runs at about half the tail's density so that its drop grows with the tail's saturation voltage when hot. A sparser MRT left the tail in triode at 85 C, where the input pair's common-mode path through Cf took the CM loop's phase margin} -60 2110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2220 0 0 {name=MC4 l=0.5u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2190 0 0 {name=l229 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} -20 2220 0 0 {name=l230 sig_type=std_logic lab=PC}
@@ -318,7 +318,7 @@ C {lab_pin.sym} 220 2190 0 0 {name=l233 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 180 2220 0 0 {name=l234 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 220 2250 0 0 {name=l235 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 220 2220 0 0 {name=l236 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2220 0 0 {name=MRT l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2220 0 0 {name=MRT l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2190 0 0 {name=l237 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 380 2220 0 0 {name=l238 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 420 2250 0 0 {name=l239 sig_type=std_logic lab=VSS}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 1820 2190 0 0 {name=l263 sig_type=std_logic lab=BX10}
 C {lab_pin.sym} 1780 2220 0 0 {name=l264 sig_type=std_logic lab=BOOSTB}
 C {lab_pin.sym} 1820 2250 0 0 {name=l265 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1820 2220 0 0 {name=l266 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2220 0 0 {name=MRTB l=1u w=220u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2220 0 0 {name=MRTB l=1u w=55u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2190 0 0 {name=l267 sig_type=std_logic lab=RTB}
 C {lab_pin.sym} 1980 2220 0 0 {name=l268 sig_type=std_logic lab=RTB}
 C {lab_pin.sym} 2020 2250 0 0 {name=l269 sig_type=std_logic lab=VSS}

@@ -203,8 +203,8 @@ C {lab_pin.sym} 1220 1770 0 0 {name=l137 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 1180 1800 0 0 {name=l138 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 1220 1830 0 0 {name=l139 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1220 1800 0 0 {name=l140 sig_type=std_logic lab=VDDA}
-T {VCTRL: 5 uA into a 0.6/1 diode stands for MCM in the OTA, plus 1.5 times the amplifier's side A less side B, so VCTRL rises about 2 mV for every mV of output CM error. With refresh at a third of the charge, that corrects most of an error in one clock without ringing. MDV holds VCTRL at VSS while EN is low} -60 2110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2220 0 0 {name=MFR l=0.5u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VCTRL: about 7 uA into a 0.6/1 diode stands for MCM in the OTA, plus 1.5 times the amplifier's side A less side B, so VCTRL rises about 2 mV for every mV of output CM error. With refresh at a third of the charge, that corrects most of an error in one clock without ringing. MDV holds VCTRL at VSS while EN is low} -60 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2220 0 0 {name=MFR l=0.5u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2190 0 0 {name=l141 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} -20 2220 0 0 {name=l142 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 2250 0 0 {name=l143 sig_type=std_logic lab=VDDA}
