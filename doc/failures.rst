@@ -208,3 +208,12 @@ current design are in the README, from the sign-off run.
    * - In the same merge the operating point of ota_ac and noise failed at slow_1p08V_m40C with NaN on every node, though each of the OTA, the CMFB and the bias converged alone and a transient from zero settled.
      - Not found. Only a starting guess taken from a settled transient let the operating point converge.
      - Both decks shunt every node by 1 GOhm (``rshunt``). A 10 GOhm shunt converged on the clean design but not with the Miller fault planted. Where the operating point converges without it, 1 GOhm lowers the CM phase margin by up to 2.4 degrees and moves the noise by under 0.2 uV.
+   * - At the fast_1p08V_85C crossing the OTA gain was 61.0 dB, the CM phase margin 3.9 degrees and cm_settle 286.9 ns, with the output CM ringing from clock to clock. The CM margin at slow_1p08V_85C_bcs was 52.4 degrees.
+     - Two bias replicas lost track when hot. VCASP fell to 0.316 V and left the cascodes M4 0.096 V against a saturation voltage of 0.162 V, partly because the narrow 1/1 um MC1 fed the VCASP stack a share of MO2's current that grew from 0.13 at slow_1p08V_m40C to 0.18 there. VCMI fell to 0.527 V and left the tail 0.146 V against 0.239 V, because MRT ran at a sixth of the tail's density and its drop did not grow with the tail's saturation voltage. A tail in triode strengthens the input pair's positive CM path through Cf.
+     - MC1 2/2 um, MPA 1.5 um wide, MRT 5/1 um, boost copies to match, and MFR 1.7 um in the CMFB: 67.1 dB, 68.1 degrees and 99.4 ns (``doc/recorded.rst``, crossings).
+   * - With only MPA widened to 1.0 um and MRT narrowed, the output CM in ota_ac sat 7 to 11 mV above VCM at every corner, and cm_settle at fast_1p32V_m40C_wcs stayed at 224.4 ns.
+     - The tail, out of triode, draws more current, so the OTA needs CMC about 30 mV higher, and the CM error amplifier's gain of about 3 leaves a third of that at the output. At fast_1p32V_m40C_wcs the last boost copies are released about 163 ns after EN and kick the CM by about 35 mV on top of a PHI1 error of 17 to 24 mV.
+     - MFR 1.7 um wide (from 1.3), so that VCTRL predicts the new CMC: 199.4 ns at fast_1p32V_m40C_wcs.
+   * - With MPA at 1.0 um the loop crossed at 141.0 MHz at slow_1p08V_m40C, against 147.9 MHz before.
+     - A wider MPA raised VCASP at every corner, and at slow_1p08V_m40C the folding sources M3 went deeper into triode and took part of the signal current.
+     - MC1 2/2 um, so the VCASP branch keeps its share of MO2's current over the corners, and MPA 1.5 um: VCASP at slow_1p08V_m40C stays at 0.414 V and the loop crosses at 149.8 MHz.

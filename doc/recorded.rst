@@ -185,8 +185,8 @@ residue bench once at the three crossings that the locked corners leave out
 figure is from the schematic. These runs, and the trip and stretched runs below,
 were made one commit before the SR latches got their ``.ic`` and the AC and noise
 decks their 1 GOhm shunt (they had 10 GOhm), so the ota_ac and noise figures here
-can differ from a rerun by the amounts given in ``doc/failures.rst``. Rows marked missed are listed in
-``signoff/pending`` under ``crossings`` and are not mended yet.
+can differ from a rerun by the amounts given in ``doc/failures.rst``. Rows marked missed
+were mended in the bias cell and the CMFB as described below, except the noise.
 
 .. list-table::
    :header-rows: 1
@@ -248,6 +248,240 @@ Fast transistors at 1.08 V and 85 C are the weak crossing. The OTA loses gain
 there, the CM loop has little margin left, and the residue error comes to within
 0.1 mV of its limit. The noise misses at both hot crossings with best-case
 capacitors, where the sampled term alone is about 235 uV.
+
+The fast and hot crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rerun on commit 28d6157 (``signoff sim benches/crossings.toml ota_ac --corner
+fast_1p08V_85C``), the OTA gain at fast_1p08V_85C was 61.0 dB and the CM phase
+margin 3.9 deg (20.6 deg in the table above, whose deck had a 10 GOhm shunt).
+The same rerun at slow_1p08V_85C_bcs gave a CM margin of 52.4 deg, which had read
+56.3 deg in the table above, so that crossing missed cm_phase_margin too.
+``signoff sim benches/crossings.toml cm_settle --corner fast_1p08V_85C`` on the same
+commit gave 286.9 ns, with the output CM ringing by 40 to 80 mV from one PHI2 to the
+next.
+
+The cause is in two replicas of the bias cell, read from the operating point of the
+ota_ac deck that ``signoff sim`` wrote for each corner (``run.sp`` with the device
+parameters printed after ``op``). The table gives the figures of commit 28d6157 at
+typ_1p20V_27C and fast_1p08V_85C, and those of commit 19f5cc2 at fast_1p08V_85C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Operating point (schematic)
+     - typ, 28d6157
+     - fast_1p08V_85C, 28d6157
+     - fast_1p08V_85C, 19f5cc2
+   * - tail current
+     - 1.04 mA
+     - 1.26 mA
+     - 1.47 mA
+   * - VCASP
+     - 0.466 V
+     - 0.316 V
+     - 0.398 V
+   * - M7 source-gate voltage, which M3 and M4 share
+     - 0.493 V
+     - 0.433 V
+     - 0.434 V
+   * - M3 drain-source and saturation voltage
+     - 0.265 and 0.217 V
+     - 0.337 and 0.266 V
+     - 0.274 and 0.266 V
+   * - M4 drain-source and saturation voltage, gm/gds
+     - 0.228 and 0.131 V, 33
+     - 0.096 and 0.162 V, 3.7
+     - 0.160 and 0.159 V, 15
+   * - VCMI
+     - 0.651 V
+     - 0.527 V
+     - 0.657 V
+   * - tail drain-source and saturation voltage, gm/gds
+     - 0.203 and 0.186 V, 15
+     - 0.146 and 0.239 V, 2.0
+     - 0.244 and 0.239 V, 12
+   * - MC1 current as a share of MO2's
+     - 0.165
+     - 0.177
+     - 0.211
+
+At 1.08 V, fast and hot, the folding sources M3 and the cascodes M4 must share the
+0.43 V between VDDA and M7's gate, while their saturation voltages add up to the same
+0.43 V. The VCASP stack gave M3 0.34 V of it, so M4 sat in triode and the first
+stage lost its output resistance. The 1/1 um MC1 that feeds the stack is narrow
+enough to run at 0.13 of MO2's current at slow_1p08V_m40C and at 0.18 at
+fast_1p08V_85C, so VCASP moved against the folding sources. VCMI comes from MR1 and
+the diode MRT, which ran at a sixth of the tail's current density. Its drop followed
+the threshold, while the tail's saturation voltage grows when hot, so the tail went
+into triode. The input pair's common-mode transconductance then rises, and its
+positive CM path through Cf takes the CM loop's margin.
+
+Three attempts were made, each measured with ``signoff sim`` on the schematic.
+Attempts 1 and 2 were the schematic of commit 28d6157 with the changes listed, and
+attempt 3 is commit 19f5cc2. Every boost copy was scaled with the device it copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - fast_1p08V_85C
+     - fast_1p32V_m40C_wcs
+     - Outcome
+   * - 1: MPA 1.0 um wide (from 0.75), MRT 5/1 um (from 20/1 um)
+     - 65.3 dB, CM margin 67.1 deg, cm_settle 161.9 ns with the CM 24.7 mV high
+       at the end of PHI2
+     - cm_settle 224.4 ns
+     - dropped: the output CM in ota_ac sat 7 to 11 mV above VCM at every corner
+   * - 2: as 1, and MFR in the CMFB 1.7 um wide (from 1.3)
+     - 65.3 dB, 67.5 deg, cm_settle 124.4 ns
+     - cm_settle 199.4 ns
+     - dropped: the loop crossed at 141.0 MHz at slow_1p08V_m40C (147.9 MHz before)
+   * - 3: as 2, with MC1 2/2 um (from 1/1 um) and MPA 1.5 um wide
+     - 67.1 dB, 68.1 deg, cm_settle 99.4 ns
+     - cm_settle 199.4 ns
+     - adopted
+
+In attempt 3 the VCASP branch keeps 0.21 to 0.22 of MO2's current at the three
+corners that were read (typ_1p20V_27C, fast_1p08V_85C, slow_1p08V_m40C), so VCASP
+at slow_1p08V_m40C stays where it was (0.414 V against 0.416 V) and M3 keeps its
+0.16 V there, while VCASP at fast_1p08V_85C rises by 82 mV.
+
+The crossings on commit 19f5cc2, each from ``signoff sim benches/crossings.toml
+BENCH --corner CORNER`` on the schematic. The comparator and mdac_sample benches
+were not rerun, because neither contains the bias cell or the CMFB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_1p08V_85C
+     - slow_1p08V_85C_bcs
+     - fast_1p32V_m40C_wcs
+   * - OTA gain (at least 62)
+     - 67.1 dB
+     - 71.1 dB
+     - 78.2 dB
+   * - phase margin (at least 55)
+     - 70.8 deg
+     - 69.4 deg
+     - 76.3 deg
+   * - CM phase margin (at least 55)
+     - 68.1 deg
+     - 64.1 deg
+     - 76.7 deg
+   * - loop unity-gain frequency
+     - 222.1 MHz
+     - 206.6 MHz
+     - 201.0 MHz
+   * - CM settling (at most 200)
+     - 99.4 ns
+     - 161.9 ns
+     - 199.4 ns
+   * - settled CM error, end of PHI1 and PHI2
+     - 3.0 and 14.5 mV
+     - -1.9 and 19.5 mV
+     - 16.9 and -3.2 mV
+   * - noise (at most 250), missed
+     - 310.2 uV (306.3 uV on 28d6157)
+     - 304.5 uV (304.7 uV)
+     - 215.9 uV (216.4 uV)
+   * - start-up current (95 to 105)
+     - 100 %
+     - 100 %
+     - 100 %
+   * - residue error (at most 2)
+     - 0.787 mV (1.904 mV on 28d6157)
+     - 0.395 mV
+     - 0.240 mV
+
+The noise at fast_1p08V_85C rose by 3.9 uV, all of it in the amplify phase (196.3 uV
+before, 202.7 uV after), while the sampled term stayed at 235 uV.
+
+The CM settling at fast_1p32V_m40C_wcs is met with little to spare. The CM is inside
+the band from 161.85 ns after EN, until the last two boost copies of each bias line
+are released about 163 ns after EN (read from a waveform of the same deck), because
+the wcs passives stretch their RC delay. The
+channel charge of those copies kicks the CM up by about 35 mV at the end of the next
+PHI1, on top of the 17 mV by which the CM sits above VCM at the end of every PHI1 at
+that corner. The kicked samples are 35.7 mV (186.85 ns) and 29.5 mV (211.85 ns) from
+VCM, so the band is entered at 199.4 ns with 0.5 mV to spare at the next sample.
+
+The change moves every row that the bias cell and the CMFB touch at the locked
+corners, so each was run on both commits with ``signoff sim signoff/megra.toml
+BENCH --corner CORNER`` (schematic). Each cell gives 28d6157, then 19f5cc2. The
+residue figures of 28d6157 at slow_1p08V_85C are from the clean-clone sign-off run
+whose results the README gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_85C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - OTA gain (dB)
+     - 77.3, 75.9
+     - 74.8, 73.7
+     - 78.2, 78.1
+     - 79.3, 77.7
+   * - phase margin (deg)
+     - 72.4, 72.5
+     - 74.6, 74.5
+     - 74.0, 73.9
+     - 70.3, 70.4
+   * - CM phase margin (deg)
+     - 68.7, 71.7
+     - 60.4, 67.5
+     - 63.9, 64.5
+     - 71.5, 73.4
+   * - loop unity-gain frequency (MHz)
+     - 200.2, 197.5
+     - 156.8, 155.6
+     - 147.9, 149.8
+     - 254.6, 250.7
+   * - CM settling (ns)
+     - 149.4, 149.4
+     - 124.4, 124.4
+     - 124.4, 124.4
+     - 174.4, 136.9
+   * - settled CM error, end of PHI1 and PHI2 (mV)
+     - 2.3 and -3.6, 1.5 and -0.2
+     - -3.0 and 6.4, -2.2 and 9.5
+     - -1.0 and 5.3, -5.4 and 0.7
+     - 10.4 and -19.4, 9.4 and -15.5
+   * - start-up current (%)
+     - 100, 100
+     - 100, 100
+     - 100, 100
+     - 100, 100
+   * - bias and CMFB power (``startup.bias_cmfb_uw``, uW)
+     - 183.3, 186.7
+     - 157.7, 160.5
+     - 97.3, 99.7
+     - 205.3, 209.2
+   * - residue error (mV)
+     - not run
+     - 0.262 (README run), 0.286
+     - 0.666, 0.837
+     - 0.274, 0.281
+   * - output CM drift and largest CM error in the residue run (mV)
+     - not run
+     - 19.5 and 13.4 (README run), 13.6 and 9.6
+     - 45.0 and 40.9, 43.8 and 44.0
+     - 3.3 and 21.1, 3.1 and 17.4
+   * - noise (uV), a known miss
+     - 258.9, 258.6
+     - 270.2, 269.9
+     - 225.3, 226.0
+     - 245.7, 245.4
+
+The power bench at typ_1p20V_27C gives 3.668 mW on 28d6157 and 3.757 mW on 19f5cc2,
+where the tail, now out of triode, draws 5 % more. At slow_1p08V_m40C the residue
+error rises only in the run's first two conversions (-0.6 V, then +0.6 V), from 0.473
+to 0.555 mV and from -0.666 to -0.837 mV, where the output CM is still 16 and 44 mV
+below VCM (14 and 41 mV before). Every later conversion moved by 0.022 mV at most.
 
 Trip point and the bound
 ------------------------
