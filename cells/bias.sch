@@ -307,7 +307,7 @@ C {lab_pin.sym} 1820 1770 0 0 {name=l225 sig_type=std_logic lab=BX8}
 C {lab_pin.sym} 1780 1800 0 0 {name=l226 sig_type=std_logic lab=BOOSTB}
 C {lab_pin.sym} 1820 1830 0 0 {name=l227 sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 1820 1800 0 0 {name=l228 sig_type=std_logic lab=VDDA}
-T {VCMI, 12.5 uA: MR1 copies the input-pair density in one 4 um finger, MRT adds the tail headroom; 11 boost copies. MRT runs at about half the tail's density so that its drop grows with the tail's saturation voltage when hot. A sparser MRT left the tail in triode at 85 C, where the input pair's common-mode path through Cf took the CM loop's phase margin} -60 2110 0 0 0.2 0.2 {}
+T {VCMI, 12.5 uA: MR1 copies the input-pair density in one 4 um finger, MRT adds the tail headroom; 11 boost copies. MRT runs at about half the tail's density so that its drop grows with the tail's saturation voltage when hot. At 20/1 um MRT left the tail in triode at 85 C, where the input pair's common-mode path through Cf took the CM loop's phase margin} -60 2110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2220 0 0 {name=MC4 l=0.5u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2190 0 0 {name=l229 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} -20 2220 0 0 {name=l230 sig_type=std_logic lab=PC}
