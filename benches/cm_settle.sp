@@ -30,9 +30,7 @@ alter @vinp[pwl] = [ 0 0.7 1 0.7 ]
 alter @vinn[pwl] = [ 0 0.5 1 0.5 ]
 
 save v(voutp) v(voutn) v(vcm) v(xdut.xcore.xamp.cmc) v(xdut.xcore.xamp.vctrl)
-save @n.xdut.xcore.xamp.xbias.xmn1.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xamp.xbias.xmo2.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xamp.xbias.xmo4.nsg13_lv_pmos[ids]
+save v(xdut.xcore.xamp.xbias.nr) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp) v(vdda)
 let stop = enable_at + after * period
 tran 50p $&stop 0 250p
 
@@ -59,17 +57,19 @@ while k < 2 * after
   let k = k + 1
 end
 
-* Reference, VBN-line and VBP-line currents every nanosecond, read in the
-* bias cell's own diodes (MN1 of the core, MO2 and MO4 of the lines).
+* Core current and the VBN and VBP lines every nanosecond. The extracted core
+* renumbers its devices, so the core current is read as the drop on RB and the
+* lines as their voltages (VBP from VDDA).
 echo "time reference vbn_line vbp_line" > bias.txt
 let k = 0
 while k < after * period / 1e-9
   let at = enable_at + k * 1e-9
-  meas tran reference find @n.xdut.xcore.xamp.xbias.xmn1.nsg13_lv_nmos[ids] at=$&at
-  meas tran vbn_line find @n.xdut.xcore.xamp.xbias.xmo2.nsg13_lv_nmos[ids] at=$&at
-  meas tran vbp_line find @n.xdut.xcore.xamp.xbias.xmo4.nsg13_lv_pmos[ids] at=$&at
+  meas tran reference find v(xdut.xcore.xamp.xbias.nr) at=$&at
+  meas tran vbn_line find v(xdut.xcore.xamp.vbn) at=$&at
+  meas tran vbp_drop find v(xdut.xcore.xamp.vbp) at=$&at
+  meas tran vdda_at find v(vdda) at=$&at
+  let vbp_line = vdda_at - vbp_drop
   let since = k * 1e-9
-  let vbp_line = abs(vbp_line)
   echo "$&since $&reference $&vbn_line $&vbp_line" >> bias.txt
   let reference = 1e9
   let vbn_line = 1e9
