@@ -8,6 +8,7 @@ CORNER ?= typ_1p20V_27C
 DRAWN := ota cmfb bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
+MERGED := $(patsubst %,build/merged/%.spice,$(DRAWN))
 
 .PHONY: all netlists rtl layout layout-png test ramp signoff comparator-cm mdac-sample stretched trip overrange-trip crossings mismatch ci-time plots results clean
 
@@ -22,14 +23,20 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit line" >&2; rm -f $@; exit 1; }
 
 # the drawn OTA core, one Magic run for its three cells; Magic leaves EXTBlock out
-# of the rppd resistors, so it is added to the GDS afterwards
-layout: $(GDS)
+# of the rppd resistors, so it is added to the GDS afterwards. The benches simulate
+# signoff's extraction with each device's fingers merged into one instance.
+layout: $(GDS) $(MERGED)
 
 $(GDS) &: layout/ota_core.tcl layout/extblock.py $(patsubst %,build/netlist/%.spice,$(DRAWN))
 	@mkdir -p build/gds && rm -f $(GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl < /dev/null > build/gds/magic.log 2>&1 || { tail -20 build/gds/magic.log; exit 1; }
 	@for cell in $(DRAWN); do test -s build/gds/$$cell.gds || { echo "build/gds/$$cell.gds not written" >&2; tail -20 build/gds/magic.log; exit 1; }; done
 	python3 layout/extblock.py $(GDS)
+
+$(MERGED) &: $(GDS) tools/merge_fingers.py layout/extract.toml
+	signoff extract layout/extract.toml $(DRAWN)
+	@mkdir -p build/merged
+	for cell in $(DRAWN); do python3 tools/merge_fingers.py build/extracted/$$cell.spice > build/merged/$$cell.spice || exit 1; done
 
 layout-png: doc/ota_core.png
 

@@ -483,6 +483,86 @@ error rises only in the run's first two conversions (-0.6 V, then +0.6 V), from 
 to 0.555 mV and from -0.666 to -0.837 mV, where the output CM is still 16 and 44 mV
 below VCM (14 and 41 mV before). Every later conversion moved by 0.022 mV at most.
 
+Drawn OTA core
+--------------
+
+``make layout`` draws the ota, cmfb and bias cells with ``layout/ota_core.tcl`` in
+Magic and adds EXTBlock over the rppd resistors (``layout/extblock.py``). Each cell
+is a stack of device rows. A channel of Metal2 tracks below a row takes the sources
+and drains, one above it takes the gates, and a net that is seen in more than one
+channel runs on a Metal3 trunk at the right edge. Every drawn unit keeps the
+schematic's finger width. The input pair is an ABBA array with a dummy at each
+end, the matched current sources are interleaved ABBA (M3 over two rows in the
+opposite order), and RZ, CC are placed in mirror order. Ties to VSS and VDDA sit
+in every row at least every 12 um. ``make layout-png`` draws ``doc/ota_core.png``
+from the GDS.
+
+``signoff run signoff/ota_core.toml --only drc,lvs,pex`` passes on every cell at
+commit 3dadd4d. The areas are 29,314 um2 (ota), 5,693 um2 (cmfb) and 31,411 um2
+(bias).
+
+The first extracted runs lost CM phase margin at slow_1p08V_85C, where the
+schematic gave 61.0 degrees. The steps below are ``signoff sim signoff/ota_core.toml
+ota_ac --corner slow_1p08V_85C`` on the extracted core unless marked as a
+diagnostic. A diagnostic run is the deck that ``signoff sim`` wrote, run again by
+ngspice with its extracted netlist edited as the row says. No diagnostic figure
+stands for the design.
+
+.. list-table:: CM phase margin at slow_1p08V_85C, extracted OTA (cmfb and bias from the schematic unless said)
+   :header-rows: 1
+
+   * - Step
+     - CM phase margin (deg)
+     - CM crossing (MHz)
+   * - first drawing, rows up to 200 um wide, units at twice the schematic's finger width
+     - 45.2
+     - 29.7
+   * - diagnostic: every wire capacitance of the ota removed
+     - 51.2
+     - 33.0
+   * - diagnostic: the schematic with every device split into single-finger instances, as the extraction gives them
+     - 50.6
+     - 30.3
+   * - rows at most 125 um wide, VBPC devices and the pair next to the spine, the schematic's finger width
+     - 46.7
+     - 28.8
+   * - diagnostic: the positive CM path through Cf and the input pair cut (summing nodes held in AC)
+     - 66.6
+     - 47.1
+   * - diagnostic: VBN held in AC (VBP, VCASN, VCASP held instead: 46.1 to 46.2)
+     - 58.8
+     - 34.1
+   * - diagnostic: MT's gate on its own filtered copy of VBN
+     - 58.3
+     - 33.7
+   * - diagnostic: 4 pF added on VBN
+     - 53.8
+     - 30.6
+   * - diagnostic: MCM at L = 0.25 um and MCD twice as wide
+     - 50.9
+     - 27.4
+   * - diagnostic: both of the last two
+     - 58.2
+     - 29.4
+   * - adopted: MCM 7/0.25 um, MCD 20/0.25 um, CDN 54 x 54 um (4.5 pF on VBN), all three cells drawn
+     - 56.7
+     - 35.1
+
+The input CM reaches the tail through Cf, and the tail moves VBN through the Cgd of
+the 220/1 um tail device. The VBN line then moves the tail current itself, which
+puts a lag between 1 and 20 MHz into the CM loop. A larger decoupling capacitor on
+VBN keeps the line still, and the wider MCM and MCD raise the VBPC pole, which the
+drawn wiring had lowered. MCM at 7 um brings the operating-point CM error of
+ota_ac back within 13 mV (-0.3 mV at slow_1p08V_85C, 12.5 mV at slow_1p08V_m40C).
+
+A filter of 20 or 50 kOhm between VBN and MT's gate, with only MT's own gate
+capacitance behind it, made things worse (42.6 and 43.7 degrees, diagnostic),
+because the gate then follows the tail through Cgd all the more.
+
+The noise bench's device-group shares name devices of the schematic. The extracted
+core renumbers them, so on the extracted core every OTA device falls into
+``ota_other``. ``signoff sim signoff/megra.toml noise --schematic`` gives the split.
+
 Trip point and the bound
 ------------------------
 
