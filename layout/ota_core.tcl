@@ -196,6 +196,7 @@ proc tie {kind x y} {
 proc item {entry x y} {
     global devices units
     if {[string match tie* $entry]} { return [tie [lindex $entry 1] $x $y] }
+    if {[string match space* $entry]} { return [list [lindex $entry 1] 0 {}] }
     if {[string match dummy* $entry]} {
         lassign $entry - model width length fingers net
         return [mos $model $x $y $width $length $fingers $net $net $net]
@@ -258,6 +259,18 @@ proc rest {model} {
     return [whole {*}$names]
 }
 
+# Clock and enable nets go next to their own row, then a supply as a shield, then the
+# rest, in every channel, and first in the spine. Side by side with VBPC or CMC, a
+# clock track kicked them by tens of millivolts each phase.
+proc quiet_order {nets} {
+    global clocks
+    set loud [lmap net $nets {expr {$net in $clocks ? $net : [continue]}}]
+    if {$loud eq ""} { return $nets }
+    set shield [expr {"VDDA" in $nets && "VSS" ni $nets ? "VDDA" : "VSS"}]
+    set rest [lmap net $nets {expr {$net in $clocks || $net eq $shield ? [continue] : $net}}]
+    return [concat $loud [list $shield] $rest]
+}
+
 # rows: list of {kind items}, kind nmos, pmos or passive, from the bottom up
 proc draw_cell {cell rows} {
     global devices units ports drawing offset_x offset_y track_pitch trunk_pitch device_gap out_dir
@@ -288,7 +301,7 @@ proc draw_cell {cell rows} {
             }
             foreach one $entry_list {
                 lassign [item $one $x 0] width tall found
-                if {![string match dummy* $one] && ![string match tie* $one]} { lappend placed [lindex [split $one .] 0] }
+                if {![string match dummy* $one] && ![string match tie* $one] && ![string match space* $one]} { lappend placed [lindex [split $one .] 0] }
                 lappend items $one
                 lappend terminals {*}$found
                 set height [expr {max($height, $tall)}]
@@ -317,7 +330,7 @@ proc draw_cell {cell rows} {
                 if {$net ni $below} { lappend below $net }
             } elseif {$net ni $above} { lappend above $net }
         }
-        lappend channel_nets $below $above
+        lappend channel_nets [lreverse [quiet_order $below]] [quiet_order $above]
     }
 
     # trunks for nets seen in two channels or more, and for ports
@@ -327,7 +340,7 @@ proc draw_cell {cell rows} {
     foreach row $layout { set spine [expr {max($spine, [lindex $row 2])}] }
     set spine [expr {$spine + 1.5}]
     set trunks [dict create]
-    foreach net [dict keys $seen] {
+    foreach net [quiet_order [dict keys $seen]] {
         if {[dict get $seen $net] > 1 || $net in $ports} {
             dict set trunks $net [expr {$spine + [dict size $trunks] * $trunk_pitch}]
         }
@@ -391,7 +404,7 @@ proc draw_cell {cell rows} {
         dict for {key ty} $tracks {
             lassign [split $key ,] direction net
             set xs [expr {[dict exists $track_x $direction,$index,$net] ? [dict get $track_x $direction,$index,$net] : {0}}]
-            set x0 [expr {min(0, [tcl::mathfunc::min {*}$xs]) - 0.25}]
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
             set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
             if {[dict exists $trunks $net]} {
                 set tx [dict get $trunks $net]
@@ -428,8 +441,9 @@ proc draw_cell {cell rows} {
     gds write $cell
 }
 
-proc start_cell {cell} {
-    global units track_x
+proc start_cell {cell args} {
+    global units track_x clocks
+    set clocks $args
     set units [dict create]
     set track_x [dict create]
     read_netlist $cell
@@ -441,31 +455,33 @@ cd $out_dir
 # OTA: sinks, lower cascodes, the pair with its tail, upper cascodes, top sources in two
 # rows with the output stage, Miller branches and decoupling. Devices on the high-impedance
 # CM control node (MCM, MCD, M3C) and the pair sit at the right, next to the spine.
-start_cell ota
+start_cell ota PHI1 PHI1B
 set pair [concat [interleave M1P M1N 2]]
 set pair_dummy {dummy sg13_lv_nmos 10 0.25 1 VSS}
 set top_sources [interleave M3P M3N 6]
 draw_cell ota [list \
     [list nmos [concat [interleave M8P M8N 4] [interleave M6P M6N 3] [whole MB2]]] \
-    [list nmos [concat [interleave M5P M5N 2] [whole MIN MRN MCM]]] \
+    [list nmos [concat [whole MIN MRN] [interleave M5P M5N 2] [whole MCM]]] \
     [list nmos [concat [split_device MT 4] [list $pair_dummy] $pair [list $pair_dummy]]] \
-    [list pmos [concat [interleave M4P M4N 2] [whole MIP MRP MCD M3CP M3CN]]] \
+    [list pmos [concat [whole MIP MRP] [interleave M4P M4N 2] [whole MCD M3CP M3CN]]] \
     [list pmos [concat [lrange $top_sources 0 5] [interleave M7P M7N 4]]] \
     [list pmos [concat [lrange $top_sources 6 11] [whole MB1]]] \
     [list passive [whole RZP CCP CCN RZN]] \
     [list passive [whole CDN CDP CDCP CDCN]] \
 ]
 
-# CMFB: switches and the CM error amplifier, sense and refresh capacitors in mirror order
-start_cell cmfb
+# CMFB: amplifier and logic on the left, the switched-capacitor switches and the
+# capacitors at the right next to the spine, which keeps the plates' wiring short
+start_cell cmfb PHI1 PHI1B PHI2 PHI2B FAST FS FSB EN ENB
+set cmfb_switches {S9 S10 S11 S12 S13 S1 S3 S2 S4 S5 S7 S6 S8}
 draw_cell cmfb [list \
-    [list nmos [concat [whole MEB1 MEA1 MEA2 MEB2 MET] [rest sg13_lv_nmos]]] \
-    [list pmos [rest sg13_lv_pmos]] \
-    [list passive [whole CSP CRP CRN CSN]] \
+    [list nmos [concat [whole MI1N MI2N MI4N MF4N MF5N MDV MNC1 MNC2 MCR MET MEB1 MEA1 MEA2 MEB2] [whole {*}[lmap name $cmfb_switches {string cat $name N}]]]] \
+    [list pmos [concat [whole MI1P MI2P MI4P MF4P MF5P MLA MLB MFR MMA MMB] [whole {*}[lmap name $cmfb_switches {string cat $name P}]]]] \
+    [list passive [concat [list {space 20}] [whole CSP CRP CRN CSN]]] \
 ]
 
 # bias: core and start-up, line boost, cascode and CM references, resistors and capacitors
-start_cell bias
+start_cell bias EN ENB ENI EDB EDD BOOST BOOSTB ELB ELD LATE LATEB
 draw_cell bias [list \
     [list nmos [whole MN1 MN2 MO2 MO3 MS1 MS3 MS4 MC1 MNA MNB MR1 MRT MB2 MB3 MB5]] \
     [list nmos [rest sg13_lv_nmos]] \
