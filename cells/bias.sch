@@ -428,7 +428,7 @@ C {lab_pin.sym} 420 3030 0 0 {name=l319 sig_type=std_logic lab=ED}
 C {lab_pin.sym} 380 3060 0 0 {name=l320 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 420 3090 0 0 {name=l321 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 3060 0 0 {name=l322 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 3060 0 0 {name=RL w=0.5e-6 l=340.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 3060 0 0 {name=RL w=0.5e-6 l=220.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 3030 0 0 {name=l323 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 600 3090 0 0 {name=l324 sig_type=std_logic lab=EL}
 C {sg13g2_pr/cap_cmim.sym} 800 3060 0 0 {name=CL model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}

@@ -50,10 +50,9 @@ C {lab_pin.sym} 1620 -330 0 0 {name=l17 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1580 -300 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1620 -270 0 0 {name=l19 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 1620 -300 0 0 {name=l20 sig_type=std_logic lab=VDDA}
-T {CMFB-controlled folding sources 20/0.25, about 130 uA each, mirrored 1:1 from MCD so the CM loop gets one inversion.
+T {CMFB-controlled folding sources 20/0.25, about 130 uA each, mirrored 2:1 from MCD so the CM loop gets one inversion.
 They carry a sixth of the folding current so the CM loop keeps its range at -40 C, where the L=1 fixed sources
-drift from the L=0.5 bias diode. MCM 5.4/0.25 sinks about 130 uA, so the VBPC pole sits far above the CM crossover
-with the drawn wiring on VBPC} -60 10 0 0 0.2 0.2 {}
+drift from the L=0.5 bias diode. MCM 5.4/0.5 sinks about 75 uA} -60 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M3CP l=0.25u w=20u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l21 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -20 120 0 0 {name=l22 sig_type=std_logic lab=VBPC}
@@ -64,12 +63,12 @@ C {lab_pin.sym} 220 90 0 0 {name=l25 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 180 120 0 0 {name=l26 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 220 150 0 0 {name=l27 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 220 120 0 0 {name=l28 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 120 0 0 {name=MCD l=0.25u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 120 0 0 {name=MCD l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 90 0 0 {name=l29 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 380 120 0 0 {name=l30 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 420 150 0 0 {name=l31 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 420 120 0 0 {name=l32 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MCM l=0.25u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MCM l=0.5u w=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 90 0 0 {name=l33 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 580 120 0 0 {name=l34 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 620 150 0 0 {name=l35 sig_type=std_logic lab=VSS}
@@ -180,9 +179,8 @@ C {lab_pin.sym} 620 930 0 0 {name=l105 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 580 960 0 0 {name=l106 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 620 990 0 0 {name=l107 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 620 960 0 0 {name=l108 sig_type=std_logic lab=VDDA}
-T {bias line decoupling, 0.5 pF each and 4.5 pF on VBN: without it the CM loop peaks near 1 MHz through the bias generator.
-The input CM at the tail reaches VBN through the Cgd of MT, which takes 10 degrees of CM margin at slow_1p08V_85C} 640 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 960 0 0 {name=CDN model=cap_cmim w=54e-6 l=54e-6 m=1 spiceprefix=X}
+T {bias line decoupling, 0.5 pF each: without it the CM loop peaks near 1 MHz through the bias generator} 640 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 960 0 0 {name=CDN model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 930 0 0 {name=l109 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 700 990 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 900 960 0 0 {name=CDP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}

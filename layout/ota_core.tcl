@@ -480,12 +480,14 @@ draw_cell cmfb [list \
     [list passive [concat [list {space 20}] [whole CSP CRP CRN CSN]]] \
 ]
 
-# bias: core and start-up, line boost, cascode and CM references, resistors and capacitors
+# bias: mirrors and cascode references, the core and its start-up at the right next to
+# the spine (the weak start-up device charges STU, so its wiring must stay short), the
+# enable chain and line boost, resistors and capacitors
 start_cell bias EN ENB ENI EDB EDD BOOST BOOSTB ELB ELD LATE LATEB
 draw_cell bias [list \
-    [list nmos [whole MN1 MN2 MO2 MO3 MS1 MS3 MS4 MC1 MNA MNB MR1 MRT MB2 MB3 MB5]] \
+    [list nmos [whole MO2 MO3 MC1 MNA MNB MR1 MRT MB2 MB3 MB5 MN1 MN2 MS3 MS4 MS1]] \
     [list nmos [rest sg13_lv_nmos]] \
-    [list pmos [whole MP1 MP2 MO1 MO4 MS2 MC2 MC4 MPA MPB MB1 MB4 MB7 MB9]] \
+    [list pmos [whole MO1 MO4 MC2 MC4 MPA MPB MB1 MB4 MB7 MB9 MP1 MP2 MS2]] \
     [list pmos [rest sg13_lv_pmos]] \
     [list passive [whole RB RBO RD RL]] \
     [list passive [whole CCM CD CL]] \
