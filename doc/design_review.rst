@@ -203,7 +203,7 @@ found in the fixes when they were read once more.
      - blocks cm_settle
      - A weak start-up device (0.3/2 um) releases before the core overshoots
        (16 % at most), copies of each bias line's feed and diode charge the lines
-       for the first 85 to 170 ns after EN, and a CM error amplifier in the CMFB
+       for the first 85 to about 110 ns after EN, and a CM error amplifier in the CMFB
        raises the refresh level by about 2 mV per mV of output CM error. The
        cm_settle record starts after 50 ns of EN low, which leaves the CMFB in the
        same state as 1 us did (within 2.2 mV, checked once at slow_1p08V_m40C).

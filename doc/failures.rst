@@ -220,9 +220,12 @@ current design are in the README, from the sign-off run.
    * - The first drawing of the OTA split every device into units with twice the schematic's finger width. The extracted core then ran CMC 48 mV higher than the schematic at slow_1p08V_85C.
      - Narrow-width and diffusion-length effects differ between 5 um and 10 um fingers, so the drawn mirrors copied other currents than the simulated ones.
      - Every drawn unit keeps the schematic's finger width, and the script refuses a split that does not divide the finger count.
-   * - On the extracted core the CM phase margin fell from 61.0 degrees (schematic) to 45.2 degrees at slow_1p08V_85C, the other corners stayed above 55.
-     - About 10 degrees come from the extraction itself, which gives every finger its own instance (an exploded copy of the schematic reads 50.6 degrees). Wiring on VBPC and on the 200 um tracks of the first layout took the rest. Grounding VBN in AC restored 58.8 degrees: the input CM at the tail reaches VBN through the Cgd of MT, and the tail current then follows it.
-     - Rows at most 120 um wide with the VBPC and pair devices next to the spine (47.0 degrees), MCM 7/0.25 with MCD 20/0.25 for a higher VBPC pole, and 4.5 pF on VBN (56.7 degrees at slow_1p08V_85C).
+   * - On the extracted core the CM phase margin fell from 61.0 degrees (schematic) to 45.2 degrees at slow_1p08V_85C, and later the output CM alternated by 90 mV between phases, so cm_settle found no settled value.
+     - Magic's extraction gives every finger its own instance, which the kit's model treats otherwise than one multi-finger device (about 10 degrees). A slip in the layout script started every wiring track at the cell's left edge, and clock tracks ran beside VBPC and CMC, so each clock edge kicked the CM control.
+     - The fingers of each device are merged into one instance after extraction, tracks start at their first terminal, and clock tracks lie behind a supply track (68.0 degrees, 161.85 ns). Interim OTA changes (MCM 7/0.25, MCD 20/0.25, 4.5 pF on VBN) were taken back.
+   * - On the extracted bias the start-up was slower, and cm_settle missed at 211.85 ns at slow_1p08V_85C.
+     - STU, charged by the weak start-up device, carried 95 fF of wiring, and the second boost release at about 170 ns kicked the CM just before 200 ns.
+     - Start-up devices next to the spine (45 fF) and RL 220 um, so the late boost is released at about 110 ns.
    * - KLayout reported latch-up spacing (LU.a, LU.b) in the bias and CMFB cells.
      - The substrate and well ties ran along the bottom of each wiring channel, over 20 um from devices in rows with many tracks.
      - A tie inside every row at least every 12 um.

@@ -494,70 +494,67 @@ channel runs on a Metal3 trunk at the right edge. Every drawn unit keeps the
 schematic's finger width. The input pair is an ABBA array with a dummy at each
 end, the matched current sources are interleaved ABBA (M3 over two rows in the
 opposite order), and RZ, CC are placed in mirror order. Ties to VSS and VDDA sit
-in every row at least every 12 um. ``make layout-png`` draws ``doc/ota_core.png``
-from the GDS.
+in every row at least every 12 um. Clock and enable tracks lie next to their own
+row behind a supply track, and their trunks come first in the spine. ``make
+layout-png`` draws ``doc/ota_core.png`` from the GDS.
 
-``signoff run signoff/ota_core.toml --only drc,lvs,pex`` passes on every cell at
-commit 3dadd4d. The areas are 29,314 um2 (ota), 5,693 um2 (cmfb) and 31,411 um2
-(bias).
+Magic extracts every finger as its own transistor. The kit's model wants one
+instance with ng fingers and the summed junction areas, and single-finger
+instances of the schematic alone lose 10 degrees of CM phase margin at
+slow_1p08V_85C (61.0 to 50.6, a diagnostic run of the ota_ac deck with the
+schematic's devices split). ``make layout`` therefore takes signoff's extraction
+(``signoff extract layout/extract.toml``) and merges the parallel fingers of each
+device with ``tools/merge_fingers.py``. Every wiring capacitance is kept, and the
+configurations point ``extracted`` at the merged netlists. The OTA goes from 503 to
+34 instances, which also cuts the CPU time of ota_ac from about 90 s to 26 s.
 
-The first extracted runs lost CM phase margin at slow_1p08V_85C, where the
-schematic gave 61.0 degrees. The steps below are ``signoff sim signoff/ota_core.toml
-ota_ac --corner slow_1p08V_85C`` on the extracted core unless marked as a
-diagnostic. A diagnostic run is the deck that ``signoff sim`` wrote, run again by
-ngspice with its extracted netlist edited as the row says. No diagnostic figure
-stands for the design.
+The steps below are ``signoff sim signoff/megra.toml ota_ac`` and ``cm_settle`` at
+slow_1p08V_85C on the extracted core (commits 8f6eecb to the one that adds this
+section). A diagnostic run is the deck that ``signoff sim`` wrote, run again by
+ngspice with its netlist edited as the row says. No diagnostic figure stands for the
+design.
 
-.. list-table:: CM phase margin at slow_1p08V_85C, extracted OTA (cmfb and bias from the schematic unless said)
+.. list-table:: Extracted core at slow_1p08V_85C (the schematic gives 61.0 degrees and 124.4 ns)
    :header-rows: 1
 
    * - Step
      - CM phase margin (deg)
-     - CM crossing (MHz)
-   * - first drawing, rows up to 200 um wide, units at twice the schematic's finger width
+     - cm_settle (ns)
+   * - first drawing, every finger an instance, units at twice the schematic's finger width
      - 45.2
-     - 29.7
+     - not run
    * - diagnostic: every wire capacitance of the ota removed
      - 51.2
-     - 33.0
-   * - diagnostic: the schematic with every device split into single-finger instances, as the extraction gives them
-     - 50.6
-     - 30.3
-   * - rows at most 125 um wide, VBPC devices and the pair next to the spine, the schematic's finger width
-     - 46.7
-     - 28.8
-   * - diagnostic: the positive CM path through Cf and the input pair cut (summing nodes held in AC)
-     - 66.6
-     - 47.1
-   * - diagnostic: VBN held in AC (VBP, VCASN, VCASP held instead: 46.1 to 46.2)
-     - 58.8
-     - 34.1
-   * - diagnostic: MT's gate on its own filtered copy of VBN
-     - 58.3
-     - 33.7
-   * - diagnostic: 4 pF added on VBN
-     - 53.8
-     - 30.6
-   * - diagnostic: MCM at L = 0.25 um and MCD twice as wide
-     - 50.9
-     - 27.4
-   * - diagnostic: both of the last two
-     - 58.2
-     - 29.4
-   * - adopted: MCM 7/0.25 um, MCD 20/0.25 um, CDN 54 x 54 um (4.5 pF on VBN), all three cells drawn
+     - not run
+   * - rows at most 125 um wide, the schematic's finger width, cmfb and bias drawn
+     - 47.0
+     - not run
+   * - diagnostic: VBN held in AC, or MT's gate on a filtered copy of VBN
+     - 58.8, 58.3
+     - not run
+   * - MCM 7/0.25 um, MCD 20/0.25 um, 4.5 pF on VBN
      - 56.7
-     - 35.1
+     - not run
+   * - fingers merged into one instance per device
+     - 63.8
+     - misses: the CM alternates by 90 mV between phases
+   * - tracks from their first terminal instead of the cell's left edge, clock tracks shielded
+     - 70.2
+     - 211.85
+   * - MCM, MCD and the VBN capacitor back to their schematic sizes
+     - 68.0
+     - 211.85
+   * - start-up devices of the bias next to the spine, the late boost released earlier (RL 220 um)
+     - 68.0
+     - 161.85
 
-The input CM reaches the tail through Cf, and the tail moves VBN through the Cgd of
-the 220/1 um tail device. The VBN line then moves the tail current itself, which
-puts a lag between 1 and 20 MHz into the CM loop. A larger decoupling capacitor on
-VBN keeps the line still, and the wider MCM and MCD raise the VBPC pole, which the
-drawn wiring had lowered. MCM at 7 um brings the operating-point CM error of
-ota_ac back within 13 mV (-0.3 mV at slow_1p08V_85C, 12.5 mV at slow_1p08V_m40C).
-
-A filter of 20 or 50 kOhm between VBN and MT's gate, with only MT's own gate
-capacitance behind it, made things worse (42.6 and 43.7 degrees, diagnostic),
-because the gate then follows the tail through Cgd all the more.
+The alternating CM came from the wiring. A slip in the script started every track
+at the cell's left edge, and PHI1B ran beside VBPC (19 fF) and PHI1 beside CMC
+(8 fF), so each clock edge kicked the CM control. Once the tracks were mended the
+OTA changes were no longer needed and were taken back. The bias start was slower
+than on the schematic because STU, which the weak start-up device charges, carried
+95 fF of wiring (45 fF next to the spine), and the second boost release at about
+170 ns kicked the CM just before 200 ns.
 
 The noise bench's device-group shares name devices of the schematic. The extracted
 core renumbers them, so on the extracted core every OTA device falls into

@@ -143,9 +143,11 @@ These runs stay outside CI, and `doc/recorded.rst` keeps their figures, misses i
 | `make comparator-cm` | one comparator with the ladder and the bound replica at slow_1p08V_m40C: trip point, decision time, bound, memory, R3 common-mode shift |
 | `make mdac-sample` | the MDAC alone at every corner: sampling time constant, PHI1D delay, DAC settling |
 | `make trip` | the whole stage at both slow corners, with the input bisected onto the +0.3 V comparator's trip point after -0.6 V conversions |
+| `make overrange-trip` | the same bisection with every decision level moved by +60 mV and by -60 mV, so that the bound makes the release |
 | `make stretched` | the residue bench at slow_1p08V_85C with PHI2 10 ns longer, which separates settling from static error |
 | `make -j4 crossings` | each block's shortest bench and the residue bench at fast_1p08V_85C, slow_1p08V_85C_bcs and fast_1p32V_m40C_wcs |
 | `make mismatch` | 30 mismatch samples of the residue bench at typical: every device, capacitors alone and MOS alone |
+| `make layout-png` | `doc/ota_core.png`, the drawn OTA core from its GDS |
 
 ## Getting started
 
@@ -167,10 +169,11 @@ The project needs `signoff` (read `signoff help`), which runs every bench at eve
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf cells: comparator, ladder, release, mdac, ota, cmfb, bias |
+| layout/ | the Magic script that draws the OTA core (ota, cmfb, bias), the EXTBlock step, the extraction configuration and the layout plot |
 | spice/ | hand-written levels above them: sub-ADC, logic co-simulation, amplifier, stage top |
 | rtl/ | decode and switch-control logic |
 | benches/ | ngspice decks, their shared sources and load, and the scripts that turn records into figures |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
+| signoff/ | sign-off configurations of the stage (megra) and of the drawn OTA core (ota_core), the locked limits, the pending list |
 | tests/ | tests of the measurement scripts and the logic, and the planted faults (tests/cases/faults) |
-| tools/ | CPU-time log and the ramp plot |
+| tools/ | CPU-time log, the ramp plot, the results table and the finger merge of the extracted core |
 | doc/ | design review, design failures, runs recorded outside CI |
