@@ -69,17 +69,19 @@ build/crossings/%.log: $(NETLISTS) build/rtl/megra_logic.vvp
 # gets netlists with mm_ok=0 on the other kinds (resistors in both). The bench's own
 # load keeps its mismatch in every run.
 MISMATCH_CORNER ?= typ_1p20V_27C
+MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS ?= 4
 mismatch: mismatch-all mismatch-caps mismatch-mos
 
 mismatch-all: all
-	signoff sim benches/mismatch.toml residue --corner $(MISMATCH_CORNER) --samples 30 -j 4 --out build/mismatch/all
+	signoff sim benches/mismatch.toml residue --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/all
 
 MISMATCH_OFF_caps := sg13_lv_[np]mos|rppd
 MISMATCH_OFF_mos := cap_cmim|rppd
 mismatch-caps mismatch-mos: mismatch-%: all
 	@mkdir -p build/mismatch-$*
 	for cell in $(CELLS); do sed -E 's/^(X\S+ .* ($(MISMATCH_OFF_$*)) .*)$$/\1 mm_ok=0/' build/netlist/$$cell.spice > build/mismatch-$*/$$cell.spice; done
-	signoff sim benches/mismatch.toml residue -D devices=mismatch-$* --corner $(MISMATCH_CORNER) --samples 30 -j 4 --out build/mismatch/$*
+	signoff sim benches/mismatch.toml residue -D devices=mismatch-$* --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/$*
 
 # CPU time of every bench run of the last sign-off, and the CI time it projects
 ci-time:
