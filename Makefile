@@ -5,7 +5,7 @@ CONFIG := signoff/megra.toml
 RECORDED := benches/recorded.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample stretched trip crossings mismatch ci-time plots results clean
+.PHONY: all netlists rtl test ramp signoff comparator-cm mdac-sample stretched trip crossings mismatch mismatch-all mismatch-caps mismatch-mos mismatch-table ci-time plots results clean
 
 all: netlists rtl
 
@@ -82,6 +82,10 @@ mismatch-caps mismatch-mos: mismatch-%: all
 	@mkdir -p build/mismatch-$*
 	for cell in $(CELLS); do sed -E 's/^(X\S+ .* ($(MISMATCH_OFF_$*)) .*)$$/\1 mm_ok=0/' build/netlist/$$cell.spice > build/mismatch-$*/$$cell.spice; done
 	signoff sim benches/mismatch.toml residue -D devices=mismatch-$* --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/$*
+
+# sample table of the full run and the sigma of every run made, for doc/recorded.rst
+mismatch-table:
+	python3 tools/mismatch_table.py build/mismatch/all $(wildcard build/mismatch/caps build/mismatch/mos)
 
 # CPU time of every bench run of the last sign-off, and the CI time it projects
 ci-time:
