@@ -208,3 +208,13 @@ current design are in the README, from the sign-off run.
    * - In the same merge the operating point of ota_ac and noise failed at slow_1p08V_m40C with NaN on every node, though each of the OTA, the CMFB and the bias converged alone and a transient from zero settled.
      - Not found. Only a starting guess taken from a settled transient let the operating point converge.
      - Both decks shunt every node by 1 GOhm (``rshunt``). A 10 GOhm shunt converged on the clean design but not with the Miller fault planted. Where the operating point converges without it, 1 GOhm lowers the CM phase margin by up to 2.4 degrees and moves the noise by under 0.2 uV.
+   * - With the transistors' mismatch alone, the residue offset had a sigma of 7.41 mV
+       over 18 samples at typ_1p20V_27C against the 6 mV target. The run with every
+       device's mismatch gave 5.21 mV over 30 samples. Both are from the schematic, by
+       ``make mismatch-mos`` at commit 72cb359 and ``make mismatch-all`` at bc4ca4a
+       (doc/recorded.rst, mismatch).
+     - Transistor mismatch, since the capacitors' alone give 0.015 mV. Which transistors
+       dominate was not split further. The estimate from device areas puts the OTA at
+       6.2 to 6.6 mV.
+     - None yet. Pooled, the two runs give about 6.1 mV, so the target is not met with
+       any confidence.

@@ -313,11 +313,236 @@ difference of these runs. The output common mode drifts by 17.2 mV over the run
 Mismatch
 --------
 
-``make mismatch`` runs 30 mismatch samples of the residue bench at typical through
-``benches/mismatch.toml``, whose rows hold the residue at +-0.6 V within 1.05 Vref
-in every sample and the residue offset's sigma within 6 mV. ``mismatch-caps`` and
-``mismatch-mos`` repeat it with the other devices' mismatch switched off. None of
-the three was run on this revision, because the CPU time (about 30 runs of 450 s
-each) did not fit beside the sign-off. A two-sample trial of the configuration on
-the first transistor stage ran, and printed an offset of -1.65 and +2.04 mV and
-1.0015 and 1.0037 Vref at the range ends.
+``make mismatch`` runs the residue bench on mismatch samples through
+``benches/mismatch.toml``. Its two rows hold the residue at +-0.6 V within 1.05 Vref
+in every sample and the sigma of the residue offset within 6 mV, the target that S1
+of the design review sets for the OTA offset at the residue. The residue offset is
+the residue at zero input less its ideal value (``offset_mv``), and its sigma is the
+sample standard deviation about the mean, as signoff computes it. Sample n is drawn
+with seed n from the ``_mismatch`` sections of the kit's corner libraries, which vary
+the threshold, mobility, width and length of every MOS device, the area of every MIM
+capacitor and the sheet resistance and size of every rppd resistor.
+
+``mismatch-caps`` and ``mismatch-mos`` run the same bench on copies of the netlists
+in which the other kinds of device carry ``mm_ok=0``, and the resistors are off in
+both. The kit's ``sg13_lv_nmos``, ``sg13_lv_pmos``, ``cap_cmim`` and ``rppd``
+subcircuits take a draw only where ``mm_ok`` is 1. We checked this on single devices
+in plain ngspice with two seeds, where every device with ``mm_ok=0`` stayed exactly at
+its nominal value. The next stage's load in the bench (``benches/lib/nextload.sp``)
+keeps its mismatch in both partial runs. Note that a device with ``mm_ok=0`` takes no
+random number, so sample n of a partial run is a different draw from sample n of the
+full run, and only the sigmas of the runs can be compared.
+
+The figures below are from the schematic netlists. The full run was made at commit
+bc4ca4a with ``make mismatch-all MISMATCH_JOBS=3``, that is ``signoff sim
+benches/mismatch.toml residue --corner typ_1p20V_27C --samples 30 -j 3 --out
+build/mismatch/all``, and ``make mismatch-table`` printed the tables from the run
+folders. The same command
+also runs the bench once without mismatch, which gives a residue offset of 0.00001 mV
+and 0.9997 Vref at the range ends. The 31 runs took 13481 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - largest residue error (mV)
+     - residue at +-0.6 V (Vref)
+     - residue offset (mV)
+   * - 1
+     - 4.515
+     - 1.0094
+     - -4.10
+   * - 2
+     - 8.616
+     - 1.0203
+     - +8.35
+   * - 3
+     - 8.608
+     - 1.0213
+     - +8.43
+   * - 4
+     - 1.877
+     - 1.0043
+     - +1.69
+   * - 5
+     - 7.624
+     - 1.0165
+     - +7.05
+   * - 6
+     - 6.008
+     - 1.0137
+     - +5.69
+   * - 7
+     - 1.099
+     - 1.0010
+     - -0.72
+   * - 8
+     - 2.406
+     - 1.0050
+     - -2.09
+   * - 9
+     - 3.200
+     - 1.0070
+     - +2.95
+   * - 10
+     - 4.197
+     - 1.0098
+     - +3.97
+   * - 11
+     - 11.335
+     - 1.0274
+     - -10.84
+   * - 12
+     - 2.956
+     - 1.0070
+     - +2.77
+   * - 13
+     - 6.930
+     - 1.0156
+     - -6.55
+   * - 14
+     - 5.676
+     - 1.0137
+     - -5.47
+   * - 15
+     - 0.646
+     - 1.0013
+     - -0.46
+   * - 16
+     - 5.676
+     - 1.0128
+     - -5.33
+   * - 17
+     - 3.049
+     - 1.0053
+     - -2.57
+   * - 18
+     - 2.898
+     - 1.0047
+     - -2.38
+   * - 19
+     - 0.672
+     - 1.0014
+     - +0.48
+   * - 20
+     - 1.705
+     - 1.0025
+     - -1.17
+   * - 21
+     - 2.054
+     - 1.0038
+     - +1.72
+   * - 22
+     - 1.686
+     - 1.0030
+     - +1.43
+   * - 23
+     - 12.553
+     - 1.0294
+     - -12.15
+   * - 24
+     - 1.658
+     - 1.0023
+     - +1.27
+   * - 25
+     - 8.019
+     - 1.0155
+     - +7.05
+   * - 26
+     - 3.045
+     - 1.0076
+     - +2.74
+   * - 27
+     - 1.158
+     - 1.0026
+     - +0.97
+   * - 28
+     - 6.480
+     - 1.0131
+     - +5.88
+   * - 29
+     - 1.058
+     - 1.0027
+     - -0.81
+   * - 30
+     - 6.265
+     - 1.0138
+     - +5.87
+
+The partial runs were made at commit 72cb359, which adds only the table script, with
+``make mismatch-mos MISMATCH_SAMPLES=18 MISMATCH_JOBS=2`` (19 runs, 8035 CPU seconds)
+and ``make mismatch-caps MISMATCH_SAMPLES=8 MISMATCH_JOBS=1`` (9 runs, 3912 CPU
+seconds), both at typ_1p20V_27C. Every row of the table below is from
+``make mismatch-table``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - samples
+     - offset sigma (mV)
+     - offset mean (mV)
+     - largest offset (mV)
+     - largest residue at +-0.6 V (Vref)
+     - largest residue error (mV)
+   * - all
+     - typ_1p20V_27C
+     - 30
+     - 5.214
+     - +0.456
+     - -12.155
+     - 1.0294
+     - 12.553
+   * - caps
+     - typ_1p20V_27C
+     - 8
+     - 0.015
+     - +0.005
+     - +0.023
+     - 1.0009
+     - 0.765
+   * - mos
+     - typ_1p20V_27C
+     - 18
+     - 7.412
+     - +0.158
+     - +15.535
+     - 1.0385
+     - 15.824
+
+At typ_1p20V_27C the offset sigma is 5.21 mV against the 6 mV target, and the largest
+residue at +-0.6 V is 1.029 Vref (sample 23) against 1.05, so both rows are met at
+this corner. Thirty samples fix the sigma only to about 4.3 to 6.7 mV (90 %
+confidence), so the margin to the target is small.
+
+A sample's residue at +-0.6 V lies above Vref by about its offset (sample 23 has
+-12.15 mV of offset and 1.0294 Vref, 11.8 mV above Vref), so the 1.05 Vref bound
+leaves room for 20 mV of offset, 3.8 times the sigma found. Its largest residue error
+exceeds its offset by at most 1 mV. The 2 mV row on the residue error applies to the
+run without mismatch (0.286 mV here), because the redundancy absorbs an offset
+everywhere but at the ends of the range.
+
+The transistors carry the offset. With the capacitors' mismatch alone its sigma is
+0.015 mV, and with the transistors' alone it is 7.41 mV over 18 samples, which misses
+the 6 mV target and has 1.0385 Vref as its largest residue at +-0.6 V (sample 13).
+The two transistor-driven runs are independent draws of nearly the same spread, and
+they do not agree well. Pooled, their 48 samples give about 6.1 mV, so the target is
+not met with any confidence and the OTA estimate from device areas (6.2 to 6.6 mV)
+still stands. Which transistors dominate was not split further.
+
+signoff left the offset row of the capacitor-only run unjudged. Its sigma lies so far
+below the 6 mV limit that the unit check took it for a figure printed without its
+prefix. ``benches/mismatch.toml`` now lists ``offset_mv`` as printed, which takes
+effect from the next run. The figure above is read from the run's own records.
+
+Not run:
+
+- slow_1p08V_85C, which both rows also name. Its 30 samples (31 runs of about 430 CPU
+  seconds) did not fit in the time left after the typical runs, so the rows stay open
+  there.
+- The partial runs have 18 (transistors) and 8 (capacitors) samples instead of 30 for
+  the same reason.
+- No run has the resistors' mismatch alone. Only the full run includes it, for the
+  rppd resistors of the ladder, the comparators, the release cell, the bias cell and
+  the OTA.

@@ -50,7 +50,7 @@ def test_tables_carry_the_figures():
     rows = mismatch_table.sample_table(found)
     assert "   * - 2\n     - 4.515\n     - 1.0021\n     - -4.00" in rows
     summary = mismatch_table.summary_table({"all": ("typ_1p20V_27C", found)})
-    assert "   * - all\n     - typ_1p20V_27C\n     - 3\n     - 1.50\n     - -2.50\n     - -4.00" in summary
+    assert "   * - all\n     - typ_1p20V_27C\n     - 3\n     - 1.500\n     - -2.500\n     - -4.000" in summary
 
 
 def test_garbled_figure_fails():

@@ -94,8 +94,8 @@ def summary_table(named):
     for name, (corner, found) in named.items():
         values = summary(found)
         lines += [f"   * - {name}", f"     - {corner}", f"     - {values['count']}",
-                  f"     - {values['offset_sigma_mv']:.2f}", f"     - {values['offset_mean_mv']:+.2f}",
-                  f"     - {values['offset_largest_mv']:+.2f}", f"     - {values['end_residue_vref']:.4f}",
+                  f"     - {values['offset_sigma_mv']:.3f}", f"     - {values['offset_mean_mv']:+.3f}",
+                  f"     - {values['offset_largest_mv']:+.3f}", f"     - {values['end_residue_vref']:.4f}",
                   f"     - {values['error_max_mv']:.3f}"]
     return "\n".join(lines)
 
