@@ -235,3 +235,13 @@ current design are in the README, from the sign-off run.
    * - With the extracted core the residue bench stopped at its operating point at slow_1p08V_m40C ("timestep too small" after source stepping).
      - Not found.
      - Every whole-stage bench shunts each node by 1 GOhm, as ota_ac and noise already did.
+   * - With the transistors' mismatch alone, the residue offset had a sigma of 7.41 mV
+       over 18 samples at typ_1p20V_27C against the 6 mV target. The run with every
+       device's mismatch gave 5.21 mV over 30 samples. Both are from the schematic, by
+       ``make mismatch-mos`` at commit 72cb359 and ``make mismatch-all`` at bc4ca4a
+       (doc/recorded.rst, mismatch).
+     - Transistor mismatch, since the capacitors' alone give 0.015 mV. Which transistors
+       dominate was not split further. The estimate from device areas puts the OTA at
+       6.2 to 6.6 mV.
+     - None yet. Pooled, the two runs give about 6.1 mV, so the target is not met with
+       any confidence.
