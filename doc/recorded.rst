@@ -556,6 +556,38 @@ than on the schematic because STU, which the weak start-up device charges, carri
 95 fF of wiring (45 fF next to the spine), and the second boost release at about
 170 ns kicked the CM just before 200 ns.
 
+The residue bench on the extracted core misses 2 mV at slow_1p08V_m40C (``signoff
+sim signoff/megra.toml residue --corner slow_1p08V_m40C`` at commit ea2b954, 5.81 mV).
+Only the first two full-scale conversions after the 200 ns warm-up miss, at 1.53 mV
+(-0.6 V) and 5.81 mV (+0.6 V). The output CM sits 30 mV and then 70 mV below VCM
+there, and the output sink runs short of headroom. From the third conversion on the
+error is at most 0.71 mV. The other corners give 0.34 mV (slow_1p08V_85C), 0.36 mV
+(typ_1p20V_27C) and 0.34 mV (fast_1p32V_m40C). Three attempts on a copy, each the
+same command at slow_1p08V_m40C:
+
+.. list-table:: Attempts on the residue error at slow_1p08V_m40C, extracted core
+   :header-rows: 1
+
+   * - Attempt
+     - Residue error (mV)
+     - Output CM drift (mV)
+   * - adopted: late boost released at about 110 ns (RL 220 um)
+     - 5.81
+     - 68.4
+   * - late boost at about 170 ns (RL 340 um), as before
+     - 7.01
+     - 70.1
+   * - output sinks M8 108/1 um with MB2 6/1 um, for more headroom at the same current
+     - 18.18
+     - 95.5
+   * - refresh capacitors CRP and CRN 5.8 x 5.8 um, for a faster CM refresh
+     - not measured: the ota_ac operating point failed at slow_1p08V_85C
+     - not measured
+
+The wider sinks made the CM shift under full-scale swings larger, which points at
+the CM that the output stage needs moving with the differential swing
+(``cm_drift`` on ``signoff/pending``) rather than at the sinks' headroom alone.
+
 The noise bench's device-group shares name devices of the schematic. The extracted
 core renumbers them, so on the extracted core every OTA device falls into
 ``ota_other``. ``signoff sim signoff/megra.toml noise --schematic`` gives the split.
