@@ -69,6 +69,10 @@ rdc_cmc_n shift_n xamp.cmc 1e6 noisy=0
 * and moves the other loop figures by under 0.1 dB and 0.1 degree and the noise
 * by under 0.2 uV.
 .options rshunt=1e9
+
+* With the extracted core the operating point at slow_1p08V_85C needs a starting
+* guess, the same as ota_ac's. The nodeset only seeds the solver.
+.nodeset v(xamp.vbn)=0.43 v(xamp.vbp)=0.49 v(xamp.vctrl)=0.5 v(xamp.cmc)=0.49 v(vcmi)=0.78 v(xamp.vcasn)=0.6 v(xamp.vcasp)=0.4
 .control
 op
 let high = v(phi2)
