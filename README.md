@@ -37,23 +37,23 @@ The comparators latch on PHI1D, 150 ps after the sample is frozen. The DAC then 
 
 ## Results
 
-The figures below come from one sign-off run of this revision, made by `.ci/run` in a clean clone (`signoff run signoff/megra.toml`, which ended `SIGNOFF OPEN`). Every figure is from the schematic, because no layout is drawn yet, and the view column says so for each row. The table is printed by `make results` from that run's `spec/values.csv`. A blank cell is a row that has no bench yet, or one that the specification judges at the typical corner alone. Rows that are missed stand in `signoff/pending` with their reasons.
+The figures below come from one sign-off run of commit 69e2051, made by `.ci/run` in a clean clone (`signoff run signoff/megra.toml`, which ended `SIGNOFF OPEN`; `signoff/ota_core.toml` ended `SIGNOFF PASS`). The OTA core (ota, cmfb, bias) is drawn, and every whole-stage bench simulates its extracted netlists (capacitance only, each device's fingers merged into one instance); the comparators, ladder, release cell and MDAC are still schematic. The view column gives the netlist of each row as signoff reports it. For this configuration signoff writes "schematic" on every whole-stage row, though its run folders hold the extracted netlists of the three drawn cells (`netlists/ota.spice`, `cmfb.spice`, `bias.spice`). The table is printed by `make results` from that run's `spec/values.csv`. Rows that are missed stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | view | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|---|---|---|
 | function_typical | ≤ 0 | conversions | schematic | 0 |  |  |  |
 | function | ≤ 0 | conversions | schematic | 0 | 0 | 0 | 0 |
-| residue_error | ≤ 2 | mV | schematic | 0.286 | 0.262 | 0.666 | 0.274 |
+| residue_error | ≤ 2 | mV | schematic | 0.359 | 0.34 | 5.811 | 0.338 |
 | overrange_codes | ≤ 0 | conversions | schematic | 0 | 0 | 0 | 0 |
-| overrange_residue | ≤ 1.05 | Vref | schematic | 0.9997 | 0.9997 | 0.9992 | 1 |
-| ota_gain | ≥ 62 | dB | schematic | 77.28 | 74.82 | 78.21 | 79.32 |
-| ota_phase_margin | ≥ 55 | deg | schematic | 72.45 | 74.55 | 74.03 | 70.28 |
-| cm_phase_margin | ≥ 55 | deg | schematic | 68.74 | 60.36 | 63.85 | 71.55 |
-| supply_tone | ≤ 0.5 | mV | schematic | 0.03333 (worst of 5) |  |  |  |
-| cm_settle | ≤ 200 | ns | schematic | 149.4 | 124.4 | 124.4 | 174.4 |
-| startup | ≥ 95 and ≤ 105 | % | schematic | 100 | 100 | 100 | 100 |
-| noise | ≤ 250 | uV rms | schematic | 258.9 | 270.2 | 225.2 | 245.7 |
-| power | ≤ 5 | mW | schematic | 3.668 |  |  |  |
+| overrange_residue | ≤ 1.05 | Vref | schematic | 1 | 0.9998 | 0.9978 | 0.9994 |
+| ota_gain | ≥ 62 | dB | configured | 76.05 | 73.87 | 78.21 | 77.83 |
+| ota_phase_margin | ≥ 55 | deg | configured | 68.22 | 71 | 70.48 | 65.26 |
+| cm_phase_margin | ≥ 55 | deg | configured | 72.07 | 68.02 | 64.19 | 73.38 |
+| supply_tone | ≤ 0.5 | mV | schematic | 0.1141 (worst of 5) |  |  |  |
+| cm_settle | ≤ 200 | ns | schematic | 111.8 | 161.8 | 199.4 | 124.4 |
+| startup | ≥ 95 and ≤ 105 | % | configured | 100 | 100 | 100 | 100 |
+| noise | ≤ 250 | uV rms |  |  |  |  |  |
+| power | ≤ 5 | mW | schematic | 3.694 |  |  |  |
 | model_agreement | ≤ 0.5 | mV |  |  |  |  |  |
 | logic_bench | ≤ 0 | checks |  |  |  |  |  |
 | logic_reset | ≤ 0 | outputs |  |  |  |  |  |
@@ -62,9 +62,9 @@ The figures below come from one sign-off run of this revision, made by `.ci/run`
 | pipeline_dnl | ≤ 0.5 | LSB |  |  |  |  |  |
 | pipeline_sndr | ≥ 62 | dB |  |  |  |  |  |
 
-The noise row misses 250 uV at slow_1p08V_85C and typ_1p20V_27C. At slow_1p08V_85C the sampled term alone is about 206 uV, and three recorded attempts on the OTA and the MDAC's amplify-phase switches left the amplify phase at about 175 uV against the 142 uV it would need (`doc/recorded.rst`, noise attempts). The row stays in `signoff/pending` with its best figure.
+The residue_error row misses 2 mV at slow_1p08V_m40C on the extracted core (5.81 mV), in the first two full-scale conversions after the 200 ns warm-up, where the output CM sits 30 to 70 mV low; from the third conversion on the error is at most 0.71 mV (`doc/recorded.rst`, drawn OTA core). The noise row misses 250 uV at slow_1p08V_85C and typ_1p20V_27C. In that run the noise deck at slow_1p08V_85C did not reach an operating point; a starting guess added after the run gives 268.3 uV there (`signoff sim`, commit eac8620). At slow_1p08V_85C the sampled term alone is about 206 uV, and three recorded attempts on the OTA and the MDAC's amplify-phase switches left the amplify phase at about 175 uV against the 142 uV it would need (`doc/recorded.rst`, noise attempts). The row stays in `signoff/pending` with its best figure.
 
-A few more figures of the same run, from the ota_ac, noise, cm_settle and residue benches (schematic):
+A few more figures from the earlier clean-clone run of commit 28d6157, before the core was drawn (schematic); they are not yet renewed for the extracted core:
 
 | figure | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|
