@@ -166,31 +166,36 @@ C {lab_pin.sym} 620 1350 0 0 {name=l109 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 580 1380 0 0 {name=l110 sig_type=std_logic lab=FS}
 C {lab_pin.sym} 620 1410 0 0 {name=l111 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 620 1380 0 0 {name=l112 sig_type=std_logic lab=VDDA}
-T {CM error amplifier, 8 uA tail from VBN: OUTP and OUTN against two VCM gates, 4/0.5 each for weak inversion and 0.15 V of tail headroom at 1.08 V and -40 C} -60 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MET l=1u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l113 sig_type=std_logic lab=TE}
+T {CM error amplifier, two pairs of 4 uA tails from VBN (0.8/1 each): OUTP against VCM and OUTN against VCM, 4/0.5 each for weak inversion and 0.15 V of tail headroom at 1.08 V and -40 C. Each pair saturates on its own output, so a full-scale differential swing leaves side A and side B equal; one shared tail gave the whole current to the higher output and read the swing as CM error} -60 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=META l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l113 sig_type=std_logic lab=TEA}
 C {lab_pin.sym} -20 1800 0 0 {name=l114 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1830 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1800 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=METB l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 0 {name=l301 sig_type=std_logic lab=TEB}
+C {lab_pin.sym} 1380 1800 0 0 {name=l302 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1420 1830 0 0 {name=l303 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 1800 0 0 {name=l304 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MEA1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l117 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 180 1800 0 0 {name=l118 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 220 1830 0 0 {name=l119 sig_type=std_logic lab=TE}
+C {lab_pin.sym} 220 1830 0 0 {name=l119 sig_type=std_logic lab=TEA}
 C {lab_pin.sym} 220 1800 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MEA2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 0 {name=l121 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 380 1800 0 0 {name=l122 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 420 1830 0 0 {name=l123 sig_type=std_logic lab=TE}
+C {lab_pin.sym} 420 1830 0 0 {name=l123 sig_type=std_logic lab=TEB}
 C {lab_pin.sym} 420 1800 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=MEB1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l125 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 580 1800 0 0 {name=l126 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 620 1830 0 0 {name=l127 sig_type=std_logic lab=TE}
+C {lab_pin.sym} 620 1830 0 0 {name=l127 sig_type=std_logic lab=TEA}
 C {lab_pin.sym} 620 1800 0 0 {name=l128 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MEB2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 0 {name=l129 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 780 1800 0 0 {name=l130 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 820 1830 0 0 {name=l131 sig_type=std_logic lab=TE}
+C {lab_pin.sym} 820 1830 0 0 {name=l131 sig_type=std_logic lab=TEB}
 C {lab_pin.sym} 820 1800 0 0 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1800 0 0 {name=MLA l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1770 0 0 {name=l133 sig_type=std_logic lab=DA}
