@@ -38,14 +38,14 @@ C {lab_pin.sym} 720 -330 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 680 -300 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 -270 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {fixed folding sources 299/1 on VBP: about 630 uA each. The width keeps CMC on VCTRL now that M3 is saturated
-and draws more current. L=1 for lower 1/f noise, which .noise integrates from 1 kHz} 1340 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M3P l=1u w=299u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed folding sources 358.8/1 on VBP, 72 fingers of the former 299/1 density: they carry the tail's half and the wider sinks' current, and
+72 fingers keep CMC where the CM replica puts it (70 fingers left the output CM 18 mV high at slow 85 C). L=1 for lower 1/f noise, which .noise integrates from 1 kHz} 1340 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M3P l=1u w=358.8u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l13 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1380 -300 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1420 -270 0 0 {name=l15 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 1420 -300 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M3N l=1u w=299u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M3N l=1u w=358.8u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 0 {name=l17 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1580 -300 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1620 -270 0 0 {name=l19 sig_type=std_logic lab=FN}
@@ -85,25 +85,26 @@ C {lab_pin.sym} 920 90 0 0 {name=l41 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 880 120 0 0 {name=l42 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 920 150 0 0 {name=l43 sig_type=std_logic lab=N1N}
 C {lab_pin.sym} 920 120 0 0 {name=l44 sig_type=std_logic lab=VDDA}
-T {NMOS cascodes 92/1 and sinks 50/1 on VBN, 250 uA per branch, L=1 for output resistance.
-The sink current limits the slew current into Cc (about 235 V/us at slow 85 C). A smaller branch current would cut the sink
-noise, but the branch carries only about 140 uA at slow -40 C, and below that the residue error there grows quickly with slewing} 1340 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=M5P l=1u w=92u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascodes 143.11/1 and sinks 77.78/1 on VBN, about 390 uA per branch, L=1 for output resistance.
+The sink current limits the slew current into Cc. With 50/1 sinks (0.23 of the tail) a full-scale step drove one folding node
+from 0.92 V to 0.60 V at slow -40 C, cut its cascode off, and the recovery left 2.7 mV of residue error; at 0.35 of the tail the node
+stays above 0.81 V. The sinks' noise rises with their current (about 5 uV at the input, slow 85 C)} 1340 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=M5P l=1u w=143.11u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 90 0 0 {name=l45 sig_type=std_logic lab=N1P}
 C {lab_pin.sym} 1380 120 0 0 {name=l46 sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 1420 150 0 0 {name=l47 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 1420 120 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=M5N l=1u w=92u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=M5N l=1u w=143.11u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 90 0 0 {name=l49 sig_type=std_logic lab=N1N}
 C {lab_pin.sym} 1580 120 0 0 {name=l50 sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 1620 150 0 0 {name=l51 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1620 120 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 120 0 0 {name=M6P l=1u w=50u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 120 0 0 {name=M6P l=1u w=77.78u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 90 0 0 {name=l53 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 1780 120 0 0 {name=l54 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1820 150 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 120 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 120 0 0 {name=M6N l=1u w=50u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 120 0 0 {name=M6N l=1u w=77.78u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 90 0 0 {name=l57 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1980 120 0 0 {name=l58 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2020 150 0 0 {name=l59 sig_type=std_logic lab=VSS}

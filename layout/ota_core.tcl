@@ -460,7 +460,7 @@ set pair [concat [interleave M1P M1N 2]]
 set pair_dummy {dummy sg13_lv_nmos 10 0.25 1 VSS}
 set top_sources [interleave M3P M3N 6]
 draw_cell ota [list \
-    [list nmos [concat [interleave M8P M8N 4] [interleave M6P M6N 3] [whole MB2]]] \
+    [list nmos [concat [interleave M8P M8N 4] [interleave M6P M6N 2] [whole MB2]]] \
     [list nmos [concat [whole MIN MRN] [interleave M5P M5N 2] [whole MCM]]] \
     [list nmos [concat [split_device MT 4] [list $pair_dummy] $pair [list $pair_dummy]]] \
     [list pmos [concat [whole MIP MRP] [interleave M4P M4N 2] [whole MCD M3CP M3CN]]] \
