@@ -13,7 +13,11 @@ vrefp_source refp_source 0 0.8
 rrefp refp_source vrefp 5
 vrefn_source refn_source 0 0.4
 rrefn refn_source vrefn 5
-vcm_source cm_source 0 dc 0.6 ac 1
+* VCM carries no AC signal in the capacitance and feedback-factor measurements: a
+* 1 V common-mode drive there, turned into a differential one by the extracted
+* core's small asymmetries, swamped the feedback-factor measurement. VCM gets its
+* AC magnitude of 1 just before the noise command, which names it as its input.
+vcm_source cm_source 0 dc 0.6 ac 0
 rcm cm_source vcm 5
 
 * Amplify phase held: PHI2 and both zero selects high, so every bottom plate
@@ -165,6 +169,7 @@ else
   * 25 ns, so their 1/f^2 density is integrated only from 1/(2 pi^2 25 ns), about
   * 2 MHz, which gives the variance of 25 ns of integrated shot noise. Every
   * other device, the OTA's 1/f noise included, counts from 1 kHz.
+  alter vcm_source acmag = 1
   noise v(voutp,voutn) vcm_source dec 20 1k 20g 1
   let output_rms = onoise_total
   echo "output_rms" > noise.txt
