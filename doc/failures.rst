@@ -245,3 +245,27 @@ current design are in the README, from the sign-off run.
        6.2 to 6.6 mV.
      - None yet. Pooled, the two runs give about 6.1 mV, so the target is not met with
        any confidence.
+   * - On the extracted core the residue bench missed at slow_1p08V_m40C (5.81 mV), and under its
+       alternating full-scale inputs the output CM at the end of PHI2 drifted by 68.4 mV and sat
+       up to 70.2 mV below VCM (``signoff sim`` at commit ea2b954).
+     - The CMFB's CM error amplifier had one tail for OUTP, OUTN and the two VCM gates, all in weak
+       inversion. A full-scale swing turned the higher output's device fully on, so the amplifier read
+       the swing as a CM error above VCM and raised VCTRL from about 0.50 V to 0.58 V, and the refresh
+       pulled the CM down (waveforms of the same deck rerun by ngspice with the bias lines and
+       CMC saved).
+     - Two pairs, OUTP against VCM and OUTN against VCM, each with its own 0.8/1 um tail, so each pair
+       saturates on its own output and a swing leaves both sides equal. At slow_1p08V_m40C the residue
+       error fell to 2.74 mV and the CM drift to 27.6 mV, and cm_settle to 174.4 ns (from 199.4 ns),
+       ``signoff sim`` at commit 6998fde. The residue error still missed there, for the cause in the
+       next entry.
+   * - With the CMFB mended the residue error at slow_1p08V_m40C was still 2.74 mV, in the first
+       conversion at +0.6 V, whose residue of +Vref follows one of -Vref.
+     - Slewing. The sinks M6 carried 0.23 of the tail's current, so a full-scale step pulled one
+       folding node from 0.92 V to 0.60 V, cut its cascode M4 off for about 3 ns, and the recovery
+       overshot the output by 150 mV. The error was still moving 1.5 mV every 0.4 ns at the end of
+       PHI2 (waveforms of the residue deck rerun by ngspice for twelve conversions). A faster VCASP
+       (three times its branch current, a diagnostic run) did not help: 3.51 mV.
+     - Sinks M6 77.78/1 and cascodes M5 143.11/1 (0.35 of the tail), folding sources M3 358.8/1 to
+       carry the extra current with CMC where it was. The folding node stays above 0.81 V and the
+       residue error is 1.02 mV (``signoff sim`` at commit 02a7944). The sinks' noise costs about
+       6 uV at the input at slow_1p08V_85C (274.4 uV against 268.4 uV, same deck).

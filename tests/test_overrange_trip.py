@@ -85,12 +85,18 @@ def test_trip_offsets_follow_their_own_shift(folder):
     assert result["trip_offset_lowered_uv"] == pytest.approx(20, abs=1e-3)
 
 
-def test_release_by_all_done_is_not_a_bound_release(folder):
-    edit(folder / "timing.txt", 13, "all_done", 13.30e-9)
+def figures_until_the_raised_run_fails(folder):
+    """Figures reported before the raised run's record error stops the report."""
     result = {}
     with pytest.raises(stage.RecordError, match="raised"):
         for name, value in overrange_trip.report(folder):
             result[name] = value
+    return result
+
+
+def test_release_by_all_done_is_not_a_bound_release(folder):
+    edit(folder / "timing.txt", 13, "all_done", 13.30e-9)
+    result = figures_until_the_raised_run_fails(folder)
     assert result["bound_first_raised"] == 1
     assert result["bound_releases_raised"] == 0
     assert result["bound_releases_lowered"] == 1
@@ -98,10 +104,7 @@ def test_release_by_all_done_is_not_a_bound_release(folder):
 
 def test_release_after_all_done_is_not_a_bound_release(folder):
     edit(folder / "timing.txt", 13, "all_done", 13.39e-9)
-    result = {}
-    with pytest.raises(stage.RecordError, match="raised"):
-        for name, value in overrange_trip.report(folder):
-            result[name] = value
+    result = figures_until_the_raised_run_fails(folder)
     assert result["bound_first_raised"] == 2
     assert result["bound_releases_raised"] == 0
 
