@@ -193,7 +193,8 @@ found in the fixes when they were read once more.
        currents into both summing nodes, and beta in PHI2 with a loop-break source.
        The input pair went to 60/0.25 um, the cascodes to 368/0.25 um so that the
        folding sources leave triode, Cc to 1.06 pF, and the MDAC's PHI2 switches were
-       widened. The row is still missed at two corners and stands on
+       widened. The row is still missed, on the extracted core at three corners
+       since the sinks were widened for slewing (L4), and stands on
        ``signoff/pending`` with its attempts in ``doc/recorded.rst``.
      - noise bench prints ``cs_ff``, ``cf_ff``, ``cp_ff``, ``beta`` and the share of
        each device group; ``tests/test_noise.py`` checks the arithmetic with a given
@@ -208,7 +209,9 @@ found in the fixes when they were read once more.
      - A weak start-up device (0.3/2 um) releases before the core overshoots
        (16 % at most), copies of each bias line's feed and diode charge the lines
        for the first 85 to about 110 ns after EN, and a CM error amplifier in the CMFB
-       raises the refresh level by about 2 mV per mV of output CM error. The
+       raises the refresh level by about 2 mV per mV of output CM error. It is two
+       pairs, each with its own tail, because one shared tail read a full-scale
+       swing as CM error (``doc/failures.rst``). The
        cm_settle record starts after 50 ns of EN low, which leaves the CMFB in the
        same state as 1 us did (within 2.2 mV, checked once at slow_1p08V_m40C).
      - cm_settle at every corner prints ``settle_ns`` and the settled CM error;
@@ -235,7 +238,10 @@ found in the fixes when they were read once more.
        equalized during reset. The DAC still closes 1.4 to 1.5 ns into PHI2 at the
        slow corners, against the plan's 1.0 ns, and the decision target of 0.5 ns at
        0.1 mV is missed at the slow corners (``comparator_decision`` on
-       ``signoff/pending``).
+       ``signoff/pending``). On the extracted core a full-scale step cut a folding
+       cascode off at slow_1p08V_m40C, so the sinks and lower cascodes now carry
+       0.35 of the tail's current instead of 0.23, at a cost of about 6 uV of noise
+       (L1).
      - ``make stretched`` runs the residue bench at slow_1p08V_85C with PHI2 10 ns
        longer (R10).
    * - L5

@@ -268,4 +268,13 @@ current design are in the README, from the sign-off run.
      - Sinks M6 77.78/1 and cascodes M5 143.11/1 (0.35 of the tail), folding sources M3 358.8/1 to
        carry the extra current with CMC where it was. The folding node stays above 0.81 V and the
        residue error is 1.02 mV (``signoff sim`` at commit 02a7944). The sinks' noise costs about
-       6 uV at the input at slow_1p08V_85C (274.4 uV against 268.4 uV, same deck).
+       6 uV at the input at slow_1p08V_85C (274.4 uV against 268.4 uV, doc/recorded.rst).
+   * - On the extracted core the noise deck printed a feedback factor of 0.015 to 0.067, against
+       0.25 to 0.27 on the schematic.
+     - VCM kept the AC magnitude of 1 that the noise command needs for its input source, so every AC
+       measurement of the deck also drove the common mode by 1 V. In the feedback-factor
+       measurement the differential signals are a few millivolts, and the extracted core's small
+       asymmetries turned the 1 V of common mode into more than that (the deck's AC node voltages,
+       printed in a rerun at slow_1p08V_85C).
+     - VCM has no AC drive until just before the noise command: 0.262 to 0.276 at the four corners
+       (commit 02a7944 with the mended deck). Cp moved by under 5 fF.

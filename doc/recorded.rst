@@ -556,14 +556,12 @@ than on the schematic because STU, which the weak start-up device charges, carri
 95 fF of wiring (45 fF next to the spine), and the second boost release at about
 170 ns kicked the CM just before 200 ns.
 
-The residue bench on the extracted core misses 2 mV at slow_1p08V_m40C (``signoff
+The residue bench on the extracted core missed 2 mV at slow_1p08V_m40C (``signoff
 sim signoff/megra.toml residue --corner slow_1p08V_m40C`` at commit ea2b954, 5.81 mV).
-Only the first two full-scale conversions after the 200 ns warm-up miss, at 1.53 mV
-(-0.6 V) and 5.81 mV (+0.6 V). The output CM sits 30 mV and then 70 mV below VCM
-there, and the output sink runs short of headroom. From the third conversion on the
-error is at most 0.71 mV. The other corners give 0.34 mV (slow_1p08V_85C), 0.36 mV
-(typ_1p20V_27C) and 0.34 mV (fast_1p32V_m40C). Three attempts on a copy, each the
-same command at slow_1p08V_m40C:
+Only the first two full-scale conversions after the 200 ns warm-up missed, at 1.53 mV
+(-0.6 V) and 5.81 mV (+0.6 V), with the output CM 30 mV and then 70 mV below VCM.
+Five attempts, each the same command at slow_1p08V_m40C; the first three were made on
+a copy and taken back:
 
 .. list-table:: Attempts on the residue error at slow_1p08V_m40C, extracted core
    :header-rows: 1
@@ -571,7 +569,7 @@ same command at slow_1p08V_m40C:
    * - Attempt
      - Residue error (mV)
      - Output CM drift (mV)
-   * - adopted: late boost released at about 110 ns (RL 220 um)
+   * - late boost released at about 110 ns (RL 220 um), commit ea2b954
      - 5.81
      - 68.4
    * - late boost at about 170 ns (RL 340 um), as before
@@ -583,10 +581,89 @@ same command at slow_1p08V_m40C:
    * - refresh capacitors CRP and CRN 5.8 x 5.8 um, for a faster CM refresh
      - not measured: the ota_ac operating point failed at slow_1p08V_85C
      - not measured
+   * - adopted: the CMFB's CM error amplifier as two pairs with their own tails, commit 6998fde
+     - 2.74
+     - 27.6
+   * - adopted: sinks M6 and cascodes M5 at 0.35 of the tail instead of 0.23, folding
+       sources M3 358.8/1 um, commit 02a7944
+     - 1.02
+     - 32.1
 
-The wider sinks made the CM shift under full-scale swings larger, which points at
-the CM that the output stage needs moving with the differential swing
-(``cm_drift`` on ``signoff/pending``) rather than at the sinks' headroom alone.
+The first cause was in the CMFB. Its CM error amplifier had one tail for the devices on
+OUTP, OUTN and VCM, all in weak inversion, so a full-scale swing gave the whole tail to
+the higher output, the amplifier read the swing as CM error and VCTRL rose from about
+0.50 V to 0.58 V. The deck that ``signoff sim`` wrote, rerun by ngspice for twelve
+conversions with the bias lines, CMC and the OTA's inner nodes saved, showed it. With
+two pairs, each saturating on its own output, a swing leaves both sides of the
+amplifier equal.
+
+The second cause was slewing. At 0.23 of the tail the sinks could not take the
+current that the input pair pulled from one folding node in a full-scale step, so that
+node fell from 0.92 V to 0.60 V, its cascode cut off for about 3 ns, and the output
+overshot by 150 mV. In the same diagnostic deck the error of the first +0.6 V
+conversion was still moving by 1.5 mV every 0.4 ns at the end of PHI2. Three
+diagnostic variants of that deck gave:
+
+.. list-table:: Diagnostic variants at slow_1p08V_m40C, first -0.6 V and +0.6 V conversions
+   :header-rows: 1
+
+   * - Variant (on the CMFB of commit 6998fde)
+     - Error at -0.6 V and +0.6 V (mV)
+     - Lowest folding node (V)
+   * - as drawn
+     - 1.3, -2.9
+     - 0.60
+   * - VCASP and VCASN branches at three times their current
+     - 1.9, -3.5
+     - 0.60
+   * - sinks at 0.35 of the tail (adopted)
+     - 0.7, -1.0
+     - 0.81
+   * - sinks at 0.45 of the tail
+     - 0.6, -0.8
+     - 0.88
+
+At 0.45 of the tail the output CM at the operating point of the noise deck sat 35 mV
+from VCM, outside the 30 mV that the AC decks accept. The adopted sizes cost noise:
+``signoff sim signoff/megra.toml noise`` at slow_1p08V_85C gives 274.4 uV against
+268.4 uV with the old sinks (CMFB of commit 6998fde). The second figure came before the
+noise deck lost its AC drive on VCM, which moved the adopted sizes' figure by 0.4 uV in
+a diagnostic rerun. The row now also misses at fast_1p32V_m40C (252.4 uV).
+
+The residue bench at commit 02a7944 on the extracted core (``signoff sim`` at each
+corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_85C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - residue error, largest (mV)
+     - 0.517
+     - 0.61
+     - 1.02
+     - 0.466
+   * - output CM drift at the end of PHI2 (mV)
+     - 19.9
+     - 35.3
+     - 32.1
+     - 17.6
+   * - output CM from VCM at the end of PHI2, largest (mV)
+     - 21.4
+     - 33.9
+     - 22.8
+     - 11.7
+   * - first select after PHI2 rises, latest (ns)
+     - 0.93
+     - 1.43
+     - 1.53
+     - 0.67
+
+The output CM still moves with the residue (``cm_drift`` on ``signoff/pending``), but
+the residue error meets its row at every corner.
 
 The noise bench's device-group shares name devices of the schematic. The extracted
 core renumbers them, so on the extracted core every OTA device falls into
