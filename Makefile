@@ -89,7 +89,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 crossings: $(CROSSING_RUNS)
 	@grep -h '^row ' $^
 
-build/crossings/%.log: $(NETLISTS) build/rtl/megra_logic.vvp
+build/crossings/%.log: $(NETLISTS) $(MERGED) build/rtl/megra_logic.vvp
 	@mkdir -p $(@D)
 	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --out build/crossings/$* > $@.part 2>&1 || { cat $@.part; exit 1; }

@@ -278,3 +278,12 @@ current design are in the README, from the sign-off run.
        printed in a rerun at slow_1p08V_85C).
      - VCM has no AC drive until just before the noise command: 0.262 to 0.276 at the four corners
        (commit 02a7944 with the mended deck). Cp moved by under 5 fF.
+   * - With the wider sinks the cm_settle bench refused its record at the two hot crossings
+       (fast_1p08V_85C and slow_1p08V_85C_bcs): the settled CM of PHI2 ended 31.3 and 30.5 mV above
+       VCM, outside the 30 mV band (``make crossings`` at commit 02a7944).
+     - The finger count of the folding sources M3 sets where CMC must sit against the CM replica,
+       and that offset moves with temperature: with 72 fingers the settled PHI2 error runs from
+       -1.3 mV at fast_1p32V_m40C to 21.2 mV at slow_1p08V_85C and about 31 mV at the hot crossings.
+     - Not mended. 76 fingers centred the error (-15.4 to 9.1 mV) but made the start-up CM undershoot
+       to -32 mV at slow_1p08V_m40C, where cm_settle then missed at 224.4 ns. The 72 fingers stay, and
+       the crossings are listed on ``signoff/pending``.

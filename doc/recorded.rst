@@ -483,6 +483,74 @@ error rises only in the run's first two conversions (-0.6 V, then +0.6 V), from 
 to 0.555 mV and from -0.666 to -0.837 mV, where the output CM is still 16 and 44 mV
 below VCM (14 and 41 mV before). Every later conversion moved by 0.022 mV at most.
 
+The crossings on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/crossings.toml`` now simulates the drawn core's extracted netlists, as
+``signoff/megra.toml`` does. The benches that involve the core were rerun at commit
+02a7944 with ``make -k -j2 crossings CROSSING_BENCHES="ota_ac noise startup
+cm_settle residue"`` (``-k`` lets the other runs go on past a missed row). The
+comparator and the MDAC have not changed since commit 19f5cc2, so their crossing
+figures above still stand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_1p08V_85C (bcs passives)
+     - slow_1p08V_85C_bcs
+     - fast_1p32V_m40C_wcs
+   * - residue error (mV, at most 2)
+     - 1.352
+     - 1.072
+     - 0.432
+   * - output CM drift and largest CM error in the residue run (mV)
+     - 22.0 and 43.2
+     - 28.1 and 49.5
+     - 16.8 and 16.2
+   * - OTA gain (dB, at least 62)
+     - 64.4
+     - 67.6
+     - 74.3
+   * - phase margin (deg, at least 55)
+     - 67.4
+     - 65.6
+     - 72.1
+   * - CM phase margin (deg, at least 55)
+     - 71.9
+     - 67.2
+     - 78.5
+   * - loop and CM loop unity-gain frequency (MHz)
+     - 211.9 and 55.2
+     - 196.9 and 50.6
+     - 195.7 and 71.3
+   * - CM settling (ns, at most 200)
+     - not measured, missed: at the end of the record the CM sits 31.3 mV above VCM
+       at the end of PHI2 (13.7 mV at the end of PHI1)
+     - not measured, missed: 30.5 mV at the end of PHI2 (9.7 mV at the end of PHI1)
+     - 174.4
+   * - noise (uV, at most 250)
+     - 314.9, missed
+     - 309.5, missed
+     - 222.3
+   * - sampled term, Cs and Cp (``noise``)
+     - 233.6 uV, 360 and 176 fF
+     - 232.7 uV, 360 and 170 fF
+     - 166.6 uV, 439 and 172 fF
+   * - start-up current (%, 95 to 105)
+     - 100
+     - 100
+     - 100
+
+At both hot crossings the settled CM error of PHI2 ends just outside the 30 mV band,
+so the cm_settle post refuses the record. The finger count of the folding sources M3
+sets where CMC must sit against the CM replica. One attempt with 76 fingers instead
+of 72 (``signoff sim`` of cm_settle on a copy) brought the PHI2 error at the two hot
+crossings to 9.1 and 7.3 mV and settled them in 124.4 and 199.4 ns, but the locked
+corners then gave 111.85, 199.4, 224.4 and 124.4 ns, a miss at slow_1p08V_m40C:
+the CM there undershoots to -32 mV near 210 ns on its way in. The 72 fingers stay,
+with the hot crossings listed (``crossings`` on ``signoff/pending``).
+
 Drawn OTA core
 --------------
 

@@ -145,7 +145,7 @@ These runs stay outside CI, and `doc/recorded.rst` keeps their figures, misses i
 | `make trip` | the whole stage at both slow corners, with the input bisected onto the +0.3 V comparator's trip point after -0.6 V conversions |
 | `make overrange-trip` | the same bisection with every decision level moved by +60 mV and by -60 mV, so that the bound makes the release |
 | `make stretched` | the residue bench at slow_1p08V_85C with PHI2 10 ns longer, which separates settling from static error |
-| `make -j4 crossings` | each block's shortest bench and the residue bench at fast_1p08V_85C, slow_1p08V_85C_bcs and fast_1p32V_m40C_wcs |
+| `make -k -j4 crossings` | each block's shortest bench and the residue bench at fast_1p08V_85C, slow_1p08V_85C_bcs and fast_1p32V_m40C_wcs |
 | `make mismatch` | 30 mismatch samples of the residue bench at typical: every device, capacitors alone and MOS alone |
 | `make layout-png` | `doc/ota_core.png`, the drawn OTA core from its GDS |
 
