@@ -99,9 +99,9 @@ First review
        and the capacitor ratio adds 0.3 mV sigma at full scale.
      - margin outside CI
      - The row stays nominal. The spreads are recorded by a 30-sample run.
-     - ``make mismatch`` at typ_1p20V_27C on the schematic: 5.21 mV offset sigma and
-       1.029 Vref at +-0.6 V over 30 samples. slow_1p08V_85C did not run
-       (``doc/recorded.rst``, mismatch).
+     - ``make mismatch`` at typ_1p20V_27C on the schematic of commit 02a7944: 5.40 mV
+       offset sigma and 1.0255 Vref at +-0.6 V over 30 samples. slow_1p08V_85C did not
+       run (``doc/recorded.rst``, mismatch).
    * - R12
      - Whole sign-off run. About 1,100 conversions at 10 CPU seconds each.
      - CI time
@@ -137,9 +137,9 @@ These cases were found by reading the architecture and the specification.
      - corrupts later stages on about 1 part in 22
      - Target an OTA offset of at most 6 mV sigma at the residue (about 1.8 mV at the
        input), and hold +-0.6 V inputs to 1.05 Vref in the mismatch run.
-     - ``make mismatch``: 5.21 mV over 30 samples with every device, but 7.41 mV over
-       18 samples with the transistors alone, so the target is not met with any
-       confidence. Listed on ``signoff/pending`` (``mismatch``).
+     - ``make mismatch`` at commit 02a7944: 5.40 mV over 30 samples with every device,
+       but 7.74 mV over 30 samples with the transistors alone, so the target is taken
+       as missed. Listed on ``signoff/pending`` (``mismatch``).
    * - S2
      - Residue -0.4 V followed by +0.4 V. Shorting only the OTA outputs in PHI1
        leaves the previous residue on the Miller capacitors, and rising inputs hide

@@ -1123,6 +1123,184 @@ below the 6 mV limit that the unit check took it for a figure printed without it
 prefix. ``benches/mismatch.toml`` now lists ``offset_mv`` as printed, which takes
 effect from the next run. The figure above is read from the run's own records.
 
+Rerun after the CMFB and the OTA's sinks changed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both runs were made again on the schematic netlists of commit 02a7944, with ``make
+mismatch-all MISMATCH_JOBS=6`` (31 runs, 9535 CPU seconds) and ``make mismatch-mos
+MISMATCH_JOBS=6`` (31 runs, 9531 CPU seconds), both 30 samples at typ_1p20V_27C, and
+``make mismatch-table`` printed the tables. The run without mismatch gives a residue
+offset of 0.00002 mV and 0.9992 Vref at the range ends. Samples of the full run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - largest residue error (mV)
+     - residue at +-0.6 V (Vref)
+     - residue offset (mV)
+   * - 1
+     - 5.180
+     - 1.0104
+     - -4.68
+   * - 2
+     - 9.721
+     - 1.0224
+     - +9.34
+   * - 3
+     - 7.866
+     - 1.0188
+     - +7.62
+   * - 4
+     - 0.730
+     - 1.0008
+     - +0.51
+   * - 5
+     - 6.469
+     - 1.0129
+     - +5.83
+   * - 6
+     - 5.647
+     - 1.0120
+     - +5.26
+   * - 7
+     - 0.976
+     - 0.9998
+     - -0.46
+   * - 8
+     - 3.788
+     - 1.0080
+     - -3.41
+   * - 9
+     - 0.879
+     - 1.0007
+     - +0.55
+   * - 10
+     - 6.732
+     - 1.0156
+     - +6.44
+   * - 11
+     - 10.784
+     - 1.0255
+     - -10.23
+   * - 12
+     - 3.419
+     - 1.0077
+     - +3.20
+   * - 13
+     - 8.329
+     - 1.0182
+     - -7.80
+   * - 14
+     - 8.000
+     - 1.0189
+     - -7.72
+   * - 15
+     - 2.565
+     - 1.0055
+     - -2.35
+   * - 16
+     - 3.928
+     - 1.0076
+     - -3.49
+   * - 17
+     - 5.179
+     - 1.0098
+     - -4.54
+   * - 18
+     - 4.761
+     - 1.0086
+     - -4.10
+   * - 19
+     - 0.756
+     - 1.0010
+     - +0.51
+   * - 20
+     - 1.704
+     - 1.0018
+     - -1.10
+   * - 21
+     - 0.931
+     - 1.0003
+     - +0.54
+   * - 22
+     - 1.311
+     - 1.0010
+     - -0.75
+   * - 23
+     - 9.520
+     - 1.0208
+     - -8.92
+   * - 24
+     - 2.186
+     - 1.0029
+     - -1.64
+   * - 25
+     - 10.214
+     - 1.0202
+     - +9.16
+   * - 26
+     - 4.407
+     - 1.0109
+     - +4.18
+   * - 27
+     - 3.655
+     - 1.0084
+     - +3.42
+   * - 28
+     - 6.519
+     - 1.0123
+     - +5.75
+   * - 29
+     - 0.631
+     - 1.0012
+     - +0.46
+   * - 30
+     - 7.249
+     - 1.0155
+     - +6.71
+
+The two runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - samples
+     - offset sigma (mV)
+     - offset mean (mV)
+     - largest offset (mV)
+     - largest residue at +-0.6 V (Vref)
+     - largest residue error (mV)
+   * - all
+     - typ_1p20V_27C
+     - 30
+     - 5.404
+     - +0.276
+     - -10.227
+     - 1.0255
+     - 10.784
+   * - mos
+     - typ_1p20V_27C
+     - 30
+     - 7.741
+     - +0.909
+     - +18.168
+     - 1.0445
+     - 18.524
+
+With every device's mismatch the offset sigma is 5.40 mV and the largest residue at
++-0.6 V is 1.0255 Vref, so both rows hold in that run. With the transistors' mismatch
+alone the sigma is 7.74 mV, a miss, and the largest residue is 1.0445 Vref, within
+1.05 by a small margin. As in the first pair of runs, the transistor-only run gives the
+larger spread, though the full run contains the same transistor draws' distribution
+plus the capacitors' and resistors'. The ratio of the two variances, 2.05 on 29 and
+29 degrees of freedom, is larger than chance gives in about 3 % of cases, and it came
+out the same way in both pairs of runs. The cause is not found. Pooled, the two runs
+give about 6.7 mV, so the offset target is taken as missed (``mismatch`` on
+``signoff/pending``).
+
 Not run:
 
 - slow_1p08V_85C, which both rows also name. Its 30 samples (31 runs of about 430 CPU
