@@ -37,23 +37,23 @@ The comparators latch on PHI1D, 150 ps after the sample is frozen. The DAC then 
 
 ## Results
 
-The figures below come from one sign-off run of commit 69e2051, made by `.ci/run` in a clean clone (`signoff run signoff/megra.toml`, which ended `SIGNOFF OPEN`; `signoff/ota_core.toml` ended `SIGNOFF PASS`). The OTA core (ota, cmfb, bias) is drawn, and every whole-stage bench simulates its extracted netlists (capacitance only, each device's fingers merged into one instance); the comparators, ladder, release cell and MDAC are still schematic. The view column gives the netlist of each row as signoff reports it. For this configuration signoff writes "schematic" on every whole-stage row, though its run folders hold the extracted netlists of the three drawn cells (`netlists/ota.spice`, `cmfb.spice`, `bias.spice`). The table is printed by `make results` from that run's `spec/values.csv`. Rows that are missed stand in `signoff/pending` with their reasons.
+The figures below come from one sign-off run of commit aad4f5a, made by `.ci/run` in a clean clone with nothing beside it (`signoff run signoff/megra.toml`, which ended `SIGNOFF OPEN`; `signoff/ota_core.toml` ended `SIGNOFF PASS`). The OTA core (ota, cmfb, bias) is drawn, and every whole-stage bench simulates its extracted netlists (capacitance only, each device's fingers merged into one instance); the comparators, ladder, release cell and MDAC are still schematic. The view column gives the netlist of each row as signoff reports it. For this configuration signoff writes "schematic" on every whole-stage row, though its run folders hold the extracted netlists of the three drawn cells (`netlists/ota.spice`, `cmfb.spice`, `bias.spice`); "configured" rows (ota_ac, startup) also simulate the extracted core. The table is printed by `make results` from that run's `spec/values.csv`. Rows that are missed stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | view | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|---|---|---|
 | function_typical | ≤ 0 | conversions | schematic | 0 |  |  |  |
 | function | ≤ 0 | conversions | schematic | 0 | 0 | 0 | 0 |
-| residue_error | ≤ 2 | mV | schematic | 0.359 | 0.34 | 5.811 | 0.338 |
+| residue_error | ≤ 2 | mV | schematic | 0.517 | 0.61 | 1.02 | 0.466 |
 | overrange_codes | ≤ 0 | conversions | schematic | 0 | 0 | 0 | 0 |
-| overrange_residue | ≤ 1.05 | Vref | schematic | 1 | 0.9998 | 0.9978 | 0.9994 |
-| ota_gain | ≥ 62 | dB | configured | 76.05 | 73.87 | 78.21 | 77.83 |
-| ota_phase_margin | ≥ 55 | deg | configured | 68.22 | 71 | 70.48 | 65.26 |
-| cm_phase_margin | ≥ 55 | deg | configured | 72.07 | 68.02 | 64.19 | 73.38 |
-| supply_tone | ≤ 0.5 | mV | schematic | 0.1141 (worst of 5) |  |  |  |
-| cm_settle | ≤ 200 | ns | schematic | 111.8 | 161.8 | 199.4 | 124.4 |
+| overrange_residue | ≤ 1.05 | Vref | schematic | 0.9999 | 0.9995 | 0.9995 | 0.9994 |
+| ota_gain | ≥ 62 | dB | configured | 72.15 | 69.95 | 74.23 | 73.91 |
+| ota_phase_margin | ≥ 55 | deg | configured | 68.65 | 71.3 | 70.8 | 65.75 |
+| cm_phase_margin | ≥ 55 | deg | configured | 73.71 | 69.89 | 65.62 | 75.08 |
+| supply_tone | ≤ 0.5 | mV | schematic | 0.1056 (worst of 5) |  |  |  |
+| cm_settle | ≤ 200 | ns | schematic | 124.4 | 186.8 | 174.4 | 124.4 |
 | startup | ≥ 95 and ≤ 105 | % | configured | 100 | 100 | 100 | 100 |
-| noise | ≤ 250 | uV rms |  |  |  |  |  |
-| power | ≤ 5 | mW | schematic | 3.694 |  |  |  |
+| noise | ≤ 250 | uV rms | schematic | 263.5 | 274.4 | 228.8 | 252.4 |
+| power | ≤ 5 | mW | schematic | 4.054 |  |  |  |
 | model_agreement | ≤ 0.5 | mV |  |  |  |  |  |
 | logic_bench | ≤ 0 | checks |  |  |  |  |  |
 | logic_reset | ≤ 0 | outputs |  |  |  |  |  |
@@ -62,32 +62,32 @@ The figures below come from one sign-off run of commit 69e2051, made by `.ci/run
 | pipeline_dnl | ≤ 0.5 | LSB |  |  |  |  |  |
 | pipeline_sndr | ≥ 62 | dB |  |  |  |  |  |
 
-The residue_error row misses 2 mV at slow_1p08V_m40C on the extracted core (5.81 mV), in the first two full-scale conversions after the 200 ns warm-up, where the output CM sits 30 to 70 mV low; from the third conversion on the error is at most 0.71 mV (`doc/recorded.rst`, drawn OTA core). The noise row misses 250 uV at slow_1p08V_85C and typ_1p20V_27C. In that run the noise deck at slow_1p08V_85C did not reach an operating point; a starting guess added after the run gives 268.3 uV there (`signoff sim`, commit eac8620). At slow_1p08V_85C the sampled term alone is about 206 uV, and three recorded attempts on the OTA and the MDAC's amplify-phase switches left the amplify phase at about 175 uV against the 142 uV it would need (`doc/recorded.rst`, noise attempts). The row stays in `signoff/pending` with its best figure.
+Every transistor row is met at every corner except noise, which misses 250 uV at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C. At slow_1p08V_85C the sampled term alone is about 206 uV, and three recorded attempts on the OTA and the MDAC's amplify-phase switches left the amplify phase at about 172 uV against the 142 uV it would need (`doc/recorded.rst`, noise attempts). The sinks of the OTA's first stage were then widened from 0.23 to 0.35 of the tail's current, so that a full-scale step no longer cuts a folding cascode off at slow_1p08V_m40C; that took the residue error there from 2.74 to 1.02 mV and added about 6 uV of noise (`doc/recorded.rst`, drawn OTA core). The noise row stays in `signoff/pending` with its best figures. The model, logic and flow rows are not built yet.
 
-A few more figures from the earlier clean-clone run of commit 28d6157, before the core was drawn (schematic); they are not yet renewed for the extracted core:
+More figures from the same run (extracted core), printed by the benches:
 
 | figure | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|
-| loop unity-gain frequency at beta 0.25 to 0.27 (MHz) | 200 | 157 | 148 | 255 |
-| CM loop unity-gain frequency (MHz) | 59 | 39 | 43 | 79 |
-| amplify-phase noise, input-referred (uV rms) | 164 | 175 | 152 | 157 |
-| sampled noise, input-referred (uV rms) | 200 | 206 | 166 | 189 |
-| Cs / Cf / Cp per side, measured (fF) | 400 / 199 / 173 | 439 / 220 / 167 | 439 / 220 / 167 | 360 / 175 / 185 |
-| feedback factor in PHI2, measured | 0.260 | 0.267 | 0.268 | 0.252 |
-| settled output CM error, end of PHI1 / PHI2 (mV) | 2.3 / -3.6 | -3.0 / 6.4 | -1.0 / 5.3 | 10.4 / -19.4 |
-| output CM drift over the residue run (mV) | 5.9 | 19.5 | 45.0 | 3.3 |
+| loop unity-gain frequency at the measured feedback factor (MHz) | 189 | 150 | 146 | 240 |
+| CM loop unity-gain frequency (MHz) | 62 | 45 | 45 | 81 |
+| amplify-phase noise, input-referred (uV rms) | 172 | 182 | 158 | 168 |
+| sampled noise, input-referred (uV rms) | 200 | 206 | 166 | 188 |
+| Cs / Cf / Cp per side, measured (fF) | 400 / 200 / 168 | 439 / 220 / 165 | 439 / 220 / 166 | 360 / 180 / 175 |
+| feedback factor in PHI2, measured | 0.262 | 0.268 | 0.268 | 0.253 |
+| settled output CM error, end of PHI1 / PHI2 (mV) | 8.4 / 11.2 | 5.6 / 21.2 | -2.4 / 3.8 | 10.8 / -1.3 |
+| output CM drift over the residue run (mV) | 19.9 | 35.3 | 32.1 | 17.6 |
 | comparator decision at an input on a level (ns) | 0.45 | 0.78 | 0.87 | 0.29 |
-| first DAC select after PHI2 rises (ns) | 0.93 | 1.43 | 1.52 | 0.67 |
-| charge taken by one load in PHI2, largest (fC) | 175 | 190 | 180 | 158 |
+| first DAC select after PHI2 rises (ns) | 0.93 | 1.43 | 1.53 | 0.67 |
+| charge taken by one load in PHI2, largest (fC) | 184 | 206 | 183 | 162 |
 | v(VREFP) - v(VREFN) at the end of PHI2 (mV) | 399.94 | 399.95 | 399.95 | 399.94 |
 
-At typical the stage draws 3.15 mW from VDDA, 0.51 mW from VDDD and 2 uW from the reference pins.
+At typical the stage draws 3.54 mW from VDDA, 0.51 mW from VDDD and 2 uW from the reference pins.
 
 The noise row is an estimate, because ngspice has no periodic noise analysis. It adds `.noise` of the amplify phase to the sampled term 2kT(Cs + Cf + Cp)/Cs^2, where the noise deck measures Cs, Cf and the summing-node capacitance Cp at its own corner with antiphase currents into both summing nodes. The leakage of the open top-plate switches is integrated only above 2 MHz, because PHI1 resets that node every 25 ns, while every other device, the OTA's 1/f noise included, counts from 1 kHz. The bench loads the outputs with a plain 400 fF per side, so OTA noise above the next stage's sampling bandwidth is counted too.
 
 ![Output code and residue against the input, ramp bench at typ_1p20V_27C](doc/ramp.png)
 
-The plot shows the ramp bench of the same run at typ_1p20V_27C (schematic): 32 conversions from -0.6 V to +0.6 V, all five codes, and the residue on 2Vin - D Vref.
+The plot shows the ramp bench of the same run at typ_1p20V_27C (extracted OTA core, the other cells schematic): 32 conversions from -0.6 V to +0.6 V, all five codes, and the residue on 2Vin - D Vref.
 
 ### CPU time
 
@@ -95,44 +95,44 @@ Every deck prints the CPU time of its ngspice run, and `make ci-time` lists them
 
 | bench | run | CPU s |
 |---|---|---|
-| cm_settle | fast_1p32V_m40C | 171.1 |
-| cm_settle | slow_1p08V_85C | 146.6 |
-| cm_settle | slow_1p08V_m40C | 164.1 |
-| cm_settle | typ_1p20V_27C | 149.0 |
-| noise | fast_1p32V_m40C | 33.9 |
-| noise | slow_1p08V_85C | 36.0 |
-| noise | slow_1p08V_m40C | 37.9 |
-| noise | typ_1p20V_27C | 38.3 |
-| ota_ac | fast_1p32V_m40C | 19.6 |
-| ota_ac | slow_1p08V_85C | 14.7 |
-| ota_ac | slow_1p08V_m40C | 18.6 |
-| ota_ac | typ_1p20V_27C | 22.7 |
-| overrange | fast_1p32V_m40C | 375.1 |
-| overrange | slow_1p08V_85C | 324.1 |
-| overrange | slow_1p08V_m40C | 345.2 |
-| overrange | typ_1p20V_27C | 332.1 |
-| power | typ_1p20V_27C | 193.3 |
-| ramp | fast_1p32V_m40C | 512.5 |
-| ramp | slow_1p08V_85C | 437.1 |
-| ramp | slow_1p08V_m40C | 469.6 |
-| ramp | typ_1p20V_27C | 441.9 |
-| residue | fast_1p32V_m40C | 559.1 |
-| residue | slow_1p08V_85C | 456.0 |
-| residue | slow_1p08V_m40C | 516.8 |
-| residue | typ_1p20V_27C | 480.4 |
-| startup | fast_1p32V_m40C | 19.9 |
-| startup | slow_1p08V_85C | 15.8 |
-| startup | slow_1p08V_m40C | 16.4 |
-| startup | typ_1p20V_27C | 17.0 |
-| supply_tone | typ_1p20V_27C_sample_1 | 1018.9 |
-| supply_tone | typ_1p20V_27C_sample_2 | 1017.0 |
-| supply_tone | typ_1p20V_27C_sample_3 | 1014.3 |
-| supply_tone | typ_1p20V_27C_sample_4 | 1013.5 |
-| supply_tone | typ_1p20V_27C_sample_5 | 1010.3 |
+| cm_settle | fast_1p32V_m40C | 134.0 |
+| cm_settle | slow_1p08V_85C | 120.1 |
+| cm_settle | slow_1p08V_m40C | 134.5 |
+| cm_settle | typ_1p20V_27C | 131.7 |
+| noise | fast_1p32V_m40C | 45.1 |
+| noise | slow_1p08V_85C | 40.4 |
+| noise | slow_1p08V_m40C | 53.1 |
+| noise | typ_1p20V_27C | 48.6 |
+| ota_ac | fast_1p32V_m40C | 22.6 |
+| ota_ac | slow_1p08V_85C | 18.0 |
+| ota_ac | slow_1p08V_m40C | 24.1 |
+| ota_ac | typ_1p20V_27C | 18.8 |
+| overrange | fast_1p32V_m40C | 316.4 |
+| overrange | slow_1p08V_85C | 262.2 |
+| overrange | slow_1p08V_m40C | 288.7 |
+| overrange | typ_1p20V_27C | 271.8 |
+| power | typ_1p20V_27C | 170.7 |
+| ramp | fast_1p32V_m40C | 375.3 |
+| ramp | slow_1p08V_85C | 340.3 |
+| ramp | slow_1p08V_m40C | 367.8 |
+| ramp | typ_1p20V_27C | 351.8 |
+| residue | fast_1p32V_m40C | 400.1 |
+| residue | slow_1p08V_85C | 356.5 |
+| residue | slow_1p08V_m40C | 398.7 |
+| residue | typ_1p20V_27C | 382.2 |
+| startup | fast_1p32V_m40C | 20.8 |
+| startup | slow_1p08V_85C | 21.4 |
+| startup | slow_1p08V_m40C | 20.0 |
+| startup | typ_1p20V_27C | 19.5 |
+| supply_tone | typ_1p20V_27C_sample_1 | 871.2 |
+| supply_tone | typ_1p20V_27C_sample_2 | 877.8 |
+| supply_tone | typ_1p20V_27C_sample_3 | 870.7 |
+| supply_tone | typ_1p20V_27C_sample_4 | 865.3 |
+| supply_tone | typ_1p20V_27C_sample_5 | 868.0 |
 
-34 runs, 11439 s in all, at least 23.8 min on 8 cores
+34 runs, 9508 s in all, at least 19.8 min on 8 cores
 
-signoff runs eight decks at a time, and the five supply_tone samples are the longest runs. The clean-clone `.ci/run` took about 30 minutes on 8 cores, 1782 s of it in the spec check.
+signoff runs eight decks at a time, and the five supply_tone samples are the longest runs. The clean-clone `.ci/run` took 25 min 56 s of wall time on 8 cores, 1486 s of it in the spec check of `signoff/megra.toml`.
 
 ### Recorded runs
 
@@ -145,7 +145,7 @@ These runs stay outside CI, and `doc/recorded.rst` keeps their figures, misses i
 | `make trip` | the whole stage at both slow corners, with the input bisected onto the +0.3 V comparator's trip point after -0.6 V conversions |
 | `make overrange-trip` | the same bisection with every decision level moved by +60 mV and by -60 mV, so that the bound makes the release |
 | `make stretched` | the residue bench at slow_1p08V_85C with PHI2 10 ns longer, which separates settling from static error |
-| `make -k -j4 crossings` | each block's shortest bench and the residue bench at fast_1p08V_85C, slow_1p08V_85C_bcs and fast_1p32V_m40C_wcs |
+| `make -k -j4 crossings` | each block's shortest bench and the residue bench, with the drawn core extracted, at fast_1p08V_85C, slow_1p08V_85C_bcs and fast_1p32V_m40C_wcs |
 | `make mismatch` | 30 mismatch samples of the residue bench at typical: every device, capacitors alone and MOS alone |
 | `make layout-png` | `doc/ota_core.png`, the drawn OTA core from its GDS |
 
