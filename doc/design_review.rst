@@ -100,8 +100,8 @@ First review
      - margin outside CI
      - The row stays nominal. The spreads are recorded by a 30-sample run.
      - ``make mismatch`` at typ_1p20V_27C on the schematic of commit 02a7944: 5.40 mV
-       offset sigma and 1.0255 Vref at +-0.6 V over 30 samples. slow_1p08V_85C did not
-       run (``doc/recorded.rst``, mismatch).
+       offset sigma and 1.0255 Vref at +-0.6 V over 30 samples, and 5.27 mV and 1.0250
+       Vref at slow_1p08V_85C (``doc/recorded.rst``, mismatch).
    * - R12
      - Whole sign-off run. About 1,100 conversions at 10 CPU seconds each.
      - CI time

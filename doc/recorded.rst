@@ -1301,13 +1301,174 @@ out the same way in both pairs of runs. The cause is not found. Pooled, the two 
 give about 6.7 mV, so the offset target is taken as missed (``mismatch`` on
 ``signoff/pending``).
 
+At slow_1p08V_85C
+~~~~~~~~~~~~~~~~
+
+The full run was also made at slow_1p08V_85C on the schematic netlists of commit
+778f48f, whose cells are those of 02a7944, with ``make mismatch-all
+MISMATCH_CORNER=slow_1p08V_85C MISMATCH_JOBS=8`` (31 runs, 10107 CPU seconds), and
+``python3 tools/mismatch_table.py build/mismatch/all`` printed the tables. The run
+without mismatch gives a residue offset of -0.069 mV, 0.9993 Vref at the range ends and
+a largest residue error of 0.379 mV. Samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - largest residue error (mV)
+     - residue at +-0.6 V (Vref)
+     - residue offset (mV)
+   * - 1
+     - 4.677
+     - 1.0094
+     - -4.27
+   * - 2
+     - 9.288
+     - 1.0214
+     - +8.81
+   * - 3
+     - 7.681
+     - 1.0184
+     - +7.34
+   * - 4
+     - 0.574
+     - 1.0005
+     - +0.23
+   * - 5
+     - 6.522
+     - 1.0131
+     - +5.81
+   * - 6
+     - 5.868
+     - 1.0126
+     - +5.39
+   * - 7
+     - 0.990
+     - 1.0001
+     - -0.57
+   * - 8
+     - 3.479
+     - 1.0072
+     - -3.16
+   * - 9
+     - 0.672
+     - 1.0002
+     - +0.26
+   * - 10
+     - 6.611
+     - 1.0154
+     - +6.22
+   * - 11
+     - 10.634
+     - 1.0250
+     - -10.12
+   * - 12
+     - 2.661
+     - 1.0058
+     - +2.33
+   * - 13
+     - 8.039
+     - 1.0175
+     - -7.61
+   * - 14
+     - 8.468
+     - 1.0200
+     - -8.22
+   * - 15
+     - 2.954
+     - 1.0063
+     - -2.75
+   * - 16
+     - 4.412
+     - 1.0090
+     - -4.04
+   * - 17
+     - 4.800
+     - 1.0093
+     - -4.32
+   * - 18
+     - 4.325
+     - 1.0078
+     - -3.80
+   * - 19
+     - 1.069
+     - 1.0018
+     - +0.73
+   * - 20
+     - 1.588
+     - 1.0016
+     - -1.02
+   * - 21
+     - 1.611
+     - 1.0021
+     - +1.11
+   * - 22
+     - 0.566
+     - 0.9997
+     - +0.11
+   * - 23
+     - 8.716
+     - 1.0189
+     - -8.22
+   * - 24
+     - 2.200
+     - 1.0030
+     - -1.72
+   * - 25
+     - 10.294
+     - 1.0205
+     - +9.17
+   * - 26
+     - 4.686
+     - 1.0113
+     - +4.26
+   * - 27
+     - 3.513
+     - 1.0082
+     - +3.16
+   * - 28
+     - 6.113
+     - 1.0113
+     - +5.25
+   * - 29
+     - 0.254
+     - 1.0003
+     - -0.01
+   * - 30
+     - 7.031
+     - 1.0150
+     - +6.42
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - samples
+     - offset sigma (mV)
+     - offset mean (mV)
+     - largest offset (mV)
+     - largest residue at +-0.6 V (Vref)
+     - largest residue error (mV)
+   * - all
+     - slow_1p08V_85C
+     - 30
+     - 5.267
+     - +0.226
+     - -10.122
+     - 1.0250
+     - 10.634
+
+Both rows hold at this corner in this run: an offset sigma of 5.27 mV and 1.0250 Vref
+at most. No transistor-only run was made at this corner, so the doubt that the typical
+runs raise (above) applies here too.
+
 Not run:
 
-- slow_1p08V_85C, which both rows also name. Its 30 samples (31 runs of about 430 CPU
-  seconds) did not fit in the time left after the typical runs, so the rows stay open
-  there.
-- The partial runs have 18 (transistors) and 8 (capacitors) samples instead of 30 for
-  the same reason.
+- The transistor-only and capacitor-only runs at slow_1p08V_85C.
+- In the first pair of runs (commit 72cb359) the partial runs have 18 (transistors) and
+  8 (capacitors) samples instead of 30, for lack of time. The rerun at commit 02a7944
+  has 30 transistor-only samples and no capacitor-only run.
 - No run has the resistors' mismatch alone. Only the full run includes it, for the
   rppd resistors of the ladder, the comparators, the release cell, the bias cell and
   the OTA.
