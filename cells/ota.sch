@@ -39,7 +39,8 @@ C {lab_pin.sym} 680 -300 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 -270 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -300 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {fixed folding sources 358.8/1 on VBP, 72 fingers of the former 299/1 density: they carry the tail's half and the wider sinks' current, and
-72 fingers keep CMC where the CM replica puts it (70 fingers left the output CM 18 mV high at slow 85 C). L=1 for lower 1/f noise, which .noise integrates from 1 kHz} 1340 -410 0 0 0.2 0.2 {}
+the finger count sets where CMC sits against the CM replica: 72 leave the settled PHI2 CM error between -1 mV (fast -40 C) and 31 mV
+(fast 1.08 V 85 C), and 76 centred it but slowed cm_settle at slow -40 C past 200 ns. L=1 for lower 1/f noise, which .noise integrates from 1 kHz} 1340 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M3P l=1u w=358.8u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l13 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1380 -300 0 0 {name=l14 sig_type=std_logic lab=VBP}
@@ -85,10 +86,10 @@ C {lab_pin.sym} 920 90 0 0 {name=l41 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 880 120 0 0 {name=l42 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 920 150 0 0 {name=l43 sig_type=std_logic lab=N1N}
 C {lab_pin.sym} 920 120 0 0 {name=l44 sig_type=std_logic lab=VDDA}
-T {NMOS cascodes 143.11/1 and sinks 77.78/1 on VBN, about 390 uA per branch, L=1 for output resistance.
+T {NMOS cascodes 143.11/1 and sinks 77.78/1 on VBN, 1.56 times the former 50/1 sinks' 250 uA per branch, L=1 for output resistance.
 The sink current limits the slew current into Cc. With 50/1 sinks (0.23 of the tail) a full-scale step drove one folding node
 from 0.92 V to 0.60 V at slow -40 C, cut its cascode off, and the recovery left 2.7 mV of residue error; at 0.35 of the tail the node
-stays above 0.81 V. The sinks' noise rises with their current (about 5 uV at the input, slow 85 C)} 1340 10 0 0 0.2 0.2 {}
+stays above 0.81 V. The sinks' noise rises with their current (about 6 uV at the input, slow 85 C)} 1340 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=M5P l=1u w=143.11u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 90 0 0 {name=l45 sig_type=std_logic lab=N1P}
 C {lab_pin.sym} 1380 120 0 0 {name=l46 sig_type=std_logic lab=VCASN}
