@@ -133,3 +133,6 @@ results:
 
 clean:
 	rm -rf build
+
+# targets of the model, the pipeline, the logic flow and the datasheet plots
+include $(wildcard mk/*.mk)
