@@ -154,9 +154,29 @@ else
   alter vloop_p acmag = 0.5
   alter vloop_n acmag = 0.5
   alter vloop_n acphase = 180
-  ac lin 1 1meg 1meg
-  let beta = real((v(sump) - v(sumn)) / (v(voutp) - v(voutn)))
+  ac dec 20 1k 10g
+  let beta_wave = real((v(sump) - v(sumn)) / (v(voutp) - v(voutn)))
+  meas ac beta find beta_wave at=1meg
   set beta = "$&beta"
+
+  * The same sweep gives the loop at the circuit's own feedback factor, for
+  * the model: the OTA's DC gain, the crossing and the phase margin.
+  let loop = -(v(amp_outp) - v(amp_outn)) / (v(voutp) - v(voutn))
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let ota_gain_wave = mag((v(amp_outp) - v(amp_outn)) / (v(sump) - v(sumn)))
+  meas ac gain_dc find ota_gain_wave at=1k
+  meas ac crossing when loop_db=0
+  meas ac crossing_deg find loop_deg when loop_db=0
+  let margin = crossing_deg + 180
+  if margin > 180
+    let margin = margin - 360
+  end
+  let loop_crossing_mhz = crossing / 1e6
+  echo "loop_crossing_mhz = $&loop_crossing_mhz"
+  echo "loop_margin_deg = $&margin"
+  echo "gain_dc crossing_mhz margin_deg" > loop.txt
+  echo "$&gain_dc $&loop_crossing_mhz $&margin" >> loop.txt
   alter vloop_p acmag = 0
   alter vloop_n acmag = 0
 
