@@ -19,6 +19,8 @@ module megra_model;
                           "tail_share", "tail_s", "dac_s", "decide_s", "level_s", "bound_s",
                           "phase2_s", "kick_share", "offset_v",
                           "dac_error_m2", "dac_error_m1", "dac_error_p1", "dac_error_p2"};
+  // indices of the parameters in value[]
+  typedef enum int {TEMP_K, VREF, CS_A, CS_B, CF, CP_SAMPLE, BETA, GAIN_DC, GAIN_FULL, SWING, CROSSING_HZ, MARGIN_DEG, SLEW, TAIL_SHARE, TAIL_S, DAC_S, DECIDE_S, LEVEL_S, BOUND_S, PHASE2_S, KICK_SHARE, OFFSET_V, DAC_ERROR_M2, DAC_ERROR_M1, DAC_ERROR_P1, DAC_ERROR_P2} index_t;
   real value [COUNT];
   bit  given [COUNT];
 
@@ -36,12 +38,6 @@ module megra_model;
   logic [9:0] dout;
 
   megra_logic logic_core (.din(din), .dout(dout));
-
-  function automatic real parameter_of(input string key);
-    for (int k = 0; k < COUNT; k++)
-      if (name[k] == key) return value[k];
-    $fatal(1, "megra_model: no parameter %s", key);
-  endfunction
 
   // parameter file
   task automatic load(input string path);
@@ -86,22 +82,22 @@ module megra_model;
   // sampled noise, input-referred: 2kT(Cs + Cf + Cp)/Cs^2, differential
   function automatic real sampled_sigma();
     real cs;
-    cs = parameter_of("cs_a") + parameter_of("cs_b");
-    return $sqrt(2.0 * BOLTZMANN * parameter_of("temp_k")
-                 * (cs + parameter_of("cf") + parameter_of("cp_sample"))) / cs;
+    cs = value[CS_A] + value[CS_B];
+    return $sqrt(2.0 * BOLTZMANN * value[TEMP_K]
+                 * (cs + value[CF] + value[CP_SAMPLE])) / cs;
   endfunction
 
   // Comparator decision time after PHI1D: longer within 10 mV of a level,
   // where the latch also works against the bit it held
   function automatic real decision_time(input real overdrive);
-    return (overdrive < 0.01 && overdrive > -0.01) ? parameter_of("level_s") : parameter_of("decide_s");
+    return (overdrive < 0.01 && overdrive > -0.01) ? value[LEVEL_S] : value[DECIDE_S];
   endfunction
 
   // Gain of the OTA against the output, falling towards full swing
   function automatic real open_gain(input real output_v);
     real ratio;
-    ratio = output_v / parameter_of("vref");
-    return parameter_of("gain_dc") - (parameter_of("gain_dc") - parameter_of("gain_full")) * ratio * ratio;
+    ratio = output_v / value[VREF];
+    return value[GAIN_DC] - (value[GAIN_DC] - value[GAIN_FULL]) * ratio * ratio;
   endfunction
 
   // Closed-loop step of a two-pole loop that crosses at crossing_hz with
@@ -109,8 +105,8 @@ module megra_model;
   function automatic real linear_step(input real time_s);
     real crossing, second_pole, gain, natural, damping, damped, phase;
     if (time_s <= 0.0) return 0.0;
-    crossing = 2.0 * 3.14159265358979 * parameter_of("crossing_hz");
-    second_pole = crossing / $tan((90.0 - parameter_of("margin_deg")) * 3.14159265358979 / 180.0);
+    crossing = 2.0 * 3.14159265358979 * value[CROSSING_HZ];
+    second_pole = crossing / $tan((90.0 - value[MARGIN_DEG]) * 3.14159265358979 / 180.0);
     gain = crossing * $sqrt(1.0 + (crossing / second_pole) * (crossing / second_pole));
     natural = $sqrt(gain * second_pole);
     damping = second_pole / (2.0 * natural);
@@ -130,14 +126,14 @@ module megra_model;
   function automatic real settled(input real start_v, input real target_v, input real time_s);
     real step, linear_range, slewing, remaining, tail;
     step = target_v - start_v;
-    linear_range = parameter_of("slew") / (2.0 * 3.14159265358979 * parameter_of("crossing_hz"));
+    linear_range = value[SLEW] / (2.0 * 3.14159265358979 * value[CROSSING_HZ]);
     slewing = 0.0;
     if ((step < 0 ? -step : step) > linear_range)
-      slewing = ((step < 0 ? -step : step) - linear_range) / parameter_of("slew");
+      slewing = ((step < 0 ? -step : step) - linear_range) / value[SLEW];
     if (time_s < slewing)
-      return start_v + (step < 0 ? -1.0 : 1.0) * parameter_of("slew") * time_s;
-    remaining = step - (step < 0 ? -1.0 : 1.0) * parameter_of("slew") * slewing;
-    tail = parameter_of("tail_share") * step * $exp(-time_s / parameter_of("tail_s"));
+      return start_v + (step < 0 ? -1.0 : 1.0) * value[SLEW] * time_s;
+    remaining = step - (step < 0 ? -1.0 : 1.0) * value[SLEW] * slewing;
+    tail = value[TAIL_SHARE] * step * $exp(-time_s / value[TAIL_S]);
     return target_v - remaining * (1.0 - linear_step(time_s - slewing)) - tail;
   endfunction
 
@@ -169,7 +165,7 @@ module megra_model;
     end
     if (force_code >= -2 && force_code <= 2) begin
       level = 4'((1 << (force_code + 2)) - 1);
-      latest = parameter_of("decide_s");
+      latest = value[DECIDE_S];
     end
     #0.15 din[3:0] = level;
     #0.1 din[4] = 1'b1;
@@ -184,31 +180,31 @@ module megra_model;
     code = dout[8:6] - 2;
 
     // amplify phase: charge balance with the finite gain, iterated on the output
-    cs = parameter_of("cs_a") + parameter_of("cs_b");
-    cf = parameter_of("cf");
-    beta = parameter_of("beta");
-    target = (cs * sampled - (parameter_of("cs_a") * half_a + parameter_of("cs_b") * half_b) * parameter_of("vref")) / cf;
+    cs = value[CS_A] + value[CS_B];
+    cf = value[CF];
+    beta = value[BETA];
+    target = (cs * sampled - (value[CS_A] * half_a + value[CS_B] * half_b) * value[VREF]) / cf;
     open_loop = target;
     for (k = 0; k < 4; k++)
       open_loop = target / (1.0 + 1.0 / (open_gain(open_loop) * beta));
     // offset at zero residue and the error that each DAC level leaves
-    open_loop = open_loop + parameter_of("offset_v");
+    open_loop = open_loop + value[OFFSET_V];
     case (dout[8:6])
-      3'd0: open_loop = open_loop + parameter_of("dac_error_m2");
-      3'd1: open_loop = open_loop + parameter_of("dac_error_m1");
-      3'd3: open_loop = open_loop + parameter_of("dac_error_p1");
-      3'd4: open_loop = open_loop + parameter_of("dac_error_p2");
+      3'd0: open_loop = open_loop + value[DAC_ERROR_M2];
+      3'd1: open_loop = open_loop + value[DAC_ERROR_M1];
+      3'd3: open_loop = open_loop + value[DAC_ERROR_P1];
+      3'd4: open_loop = open_loop + value[DAC_ERROR_P2];
       default: ;
     endcase
-    if (open_loop > parameter_of("swing")) open_loop = parameter_of("swing");
-    if (open_loop < -parameter_of("swing")) open_loop = -parameter_of("swing");
+    if (open_loop > value[SWING]) open_loop = value[SWING];
+    if (open_loop < -value[SWING]) open_loop = -value[SWING];
 
     // The DAC closes at dac_s into PHI2, or later when a decision runs past
     // the ordinary one, never later than the bound.
-    dac_time = parameter_of("dac_s");
-    if (latest > parameter_of("decide_s"))
-      dac_time = dac_time + (latest > parameter_of("bound_s") ? parameter_of("bound_s") : latest) - parameter_of("decide_s");
-    vres = settled(parameter_of("kick_share") * next_level * parameter_of("vref"), open_loop, parameter_of("phase2_s") - dac_time);
+    dac_time = value[DAC_S];
+    if (latest > value[DECIDE_S])
+      dac_time = dac_time + (latest > value[BOUND_S] ? value[BOUND_S] : latest) - value[DECIDE_S];
+    vres = settled(value[KICK_SHARE] * next_level * value[VREF], open_loop, value[PHASE2_S] - dac_time);
     #12.5;
   endtask
 

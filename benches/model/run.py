@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
+import pipeline  # noqa: E402
 import stage  # noqa: E402
 
 PHASE2_RISE = 12.55e-9
@@ -24,6 +25,9 @@ WARMUP = 8
 # taken as 0.15 V from either rail on each side.
 SWING_HEADROOM = 0.15
 INPUTS = 33
+# pipeline records: 64 hits a code for the DNL, a 65,536-point sine
+PIPELINE_RAMP = 262144
+PIPELINE_SINE = 65536
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                     r"no such command|Unable to open|^Undefined parameter|failed!?$", re.M)
@@ -144,37 +148,34 @@ AMPLIFY_CONVERSIONS = [(-0.6, -2, True), (0.6, 2, True), (0.6, 2, True), (-0.6, 
 
 
 def amplify_sources(conversions, dac_at, vddd):
-    """PWL clocks, input, selects, next-stage levels and the fast start."""
+    """PWL clocks, input, selects, next-stage levels and the fast start, with
+    the edges of lib/stage.sp; a stretched conversion moves PHI2's fall."""
     starts = [0.0]
     for _, _, long in conversions:
         starts.append(starts[-1] + PERIOD + (STRETCH if long else 0.0))
-    waves = {name: [] for name in ("phi1", "phi2", "inp", "inn", "levp", "levn", "far",
-                                   "sap", "saz", "san", "sbp", "sbz", "sbn")}
     edge = 0.1e-9
+    waves = {name: [] for name in ("phi1", "phi2", "inp", "inn", "levp", "levn", "sap", "saz", "san", "sbp", "sbz", "sbn")}
+    waves["far"] = [(0.0, vddd)]
     for k, (vin, code, long) in enumerate(conversions):
         begin, end = starts[k], starts[k + 1]
-        phase2_end = begin + 24.3e-9 + (STRETCH if long else 0.0)
-        odd = k % 2
+        fall = begin + 24.4e-9 + (STRETCH if long else 0.0)
+        phase1 = [(begin, 0), (begin + edge, vddd), (begin + 11.9e-9, vddd), (begin + 11.9e-9 + edge, 0)]
+        waves["phi1"] += phase1
+        waves["phi2"] += [(begin + 12.5e-9, 0), (begin + 12.5e-9 + edge, vddd), (fall, vddd), (fall + edge, 0)]
+        waves["inp"] += [(begin + 0.2e-9, 0.6 + vin / 2), (end, 0.6 + vin / 2)]
+        waves["inn"] += [(begin + 0.2e-9, 0.6 - vin / 2), (end, 0.6 - vin / 2)]
+        # the next stage's plate sits on VREFP (side P) in PHI1 of even conversions
+        waves["levn" if k % 2 else "levp"] += phase1
+        waves["far"] += [(fall, vddd), (fall + edge, 0), (end + 0.2e-9, 0), (end + 0.3e-9, vddd)]
         half_a = (code > 0) - (code < -1)
         half_b = (code > 1) - (code < 0)
-        high = {"phi1": [(begin, vddd), (begin + 11.9e-9, vddd), (begin + 11.9e-9 + edge, 0)],
-                "phi2": [(begin, 0), (begin + 12.5e-9, 0), (begin + 12.5e-9 + edge, vddd), (phase2_end, vddd),
-                         (phase2_end + edge, 0)],
-                "inp": [(begin + 0.2e-9, 0.6 + vin / 2)],
-                "inn": [(begin + 0.2e-9, 0.6 - vin / 2)],
-                "levp": [(begin, vddd * (1 - odd)), (begin + 11.9e-9, vddd * (1 - odd)), (begin + 11.9e-9 + edge, 0)],
-                "levn": [(begin, vddd * odd), (begin + 11.8e-9, vddd * odd), (begin + 11.8e-9 + edge, 0)],
-                "far": [(begin, vddd), (phase2_end + edge, vddd), (phase2_end + 2 * edge, 0), (end - edge, 0)]}
         rise = begin + PHASE2_RISE + dac_at
         for name, on in (("sap", half_a == 1), ("saz", half_a == 0), ("san", half_a == -1),
                          ("sbp", half_b == 1), ("sbz", half_b == 0), ("sbn", half_b == -1)):
-            high[name] = [(begin + 0.8e-9, 0), (rise - edge / 2, 0), (rise + edge / 2, vddd * on), (end - edge, vddd * on)]
-        for name, points in high.items():
-            waves[name] += points
-        waves["phi1"].append((end - edge, 0))
-        waves["phi2"].append((end - edge, 0))
-        waves["levp"].append((end - edge, 0))
-        waves["levn"].append((end - edge, 0))
+            waves[name] += [(begin + 1.0e-9, 0), (rise - edge / 2, 0), (rise + edge / 2, vddd * on), (end + 0.9e-9, vddd * on)]
+    # PHI1 and the first level start high, so every plate has a DC path at the operating point
+    waves["phi1"][0] = waves["levp"][0] = (0.0, vddd)
+    waves["levn"] = waves["levn"] or [(0.0, 0)]
     # the logic holds FAST until the second PHI1 rise after enable
     fast = [(0, vddd), (2 * PERIOD + edge, vddd), (2 * PERIOD + 2 * edge, 0)]
     lines = [f"vphi1 phi1_source 0 {pwl(waves['phi1'])}", "rphi1 phi1_source phi1 50",
@@ -333,8 +334,8 @@ def main():
 
     # decision path
     inputs = path_inputs(trips)
-    wave_p = [(k * 25e-9 + 0.2e-9, 0.6 + vin / 2) for k, vin in enumerate(inputs)]
-    wave_n = [(k * 25e-9 + 0.2e-9, 0.6 - vin / 2) for k, vin in enumerate(inputs)]
+    wave_p = [(k * 25e-9 + shift, 0.6 + vin / 2) for k, vin in enumerate(inputs) for shift in (0.2e-9, 25e-9)]
+    wave_n = [(k * 25e-9 + shift, 0.6 - vin / 2) for k, vin in enumerate(inputs) for shift in (0.2e-9, 25e-9)]
     body = flatten(ROOT / "benches" / "model" / "path.sp").rstrip("\n")
     body += "\n" + "\n".join([f"vinp inp_source 0 {pwl(wave_p)}", "rinp inp_source vinp 100",
                               f"vinn inn_source 0 {pwl(wave_n)}", "rinn inn_source vinn 100",
@@ -385,10 +386,16 @@ def main():
     print(f"forced_points = {forced}")
     print(f"block_cpu_s = {cpu:.1f}")
 
+    # the 12-bit pipeline around the model at this corner's parameters
+    figures = pipeline.run(folder / "params.txt", folder / "pipeline", PIPELINE_RAMP, PIPELINE_SINE, 1)
+    print(f"pipeline_dnl_lsb = {figures['pipeline_dnl_lsb']:.6g}")
+    print(f"pipeline_sndr_db = {figures['pipeline_sndr_db']:.6g}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, stage.RecordError, subprocess.CalledProcessError, KeyError) as error:
+    except (BenchError, stage.RecordError, pipeline.RecordError, pipeline.RunError, subprocess.CalledProcessError,
+            KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 
-// Self-checking test of the decode and switch-control logic, with the release
-// cell modelled beside it: RELEASE is every DONE or the bound, ARM follows it.
+// Self-checking testbench of the decode and switch-control logic, with the
+// comparators' SR latches and the release cell modelled around it.
 module megra_logic_test;
 
+  // comparators and release cell
   logic [3:0] level;
   logic [3:0] done;
   logic       bound;
@@ -13,25 +14,68 @@ module megra_logic_test;
   logic       arm;
   logic [7:0] din;
   logic [9:0] dout;
-  integer failures = 0;
-  integer checks = 0;
 
-  // release cell
-  assign release_edge = (&done) | bound;
+  assign #0.05 release_edge = (&done) | bound;
   assign #0.1 arm = release_edge;
   assign din = {phi1, enable, arm, release_edge, level};
 
   megra_logic dut (.din(din), .dout(dout));
 
+  integer failures = 0;
+  integer checks = 0;
+
+  function automatic string bits(input logic [3:0] value);
+    return $sformatf("%b", value);
+  endfunction
+
   task automatic expect_equal(input integer got, input integer want, input string what);
     checks++;
     if (got !== want) begin
       failures++;
-      $display("FAIL %s: got %0d, want %0d (din %b dout %b)", what, got, want, din, dout);
+      $display("FAIL %0t %s: got %0d, want %0d (din %b dout %b)", $time, what, got, want, din, dout);
     end
   endtask
 
-  // DAC level of one half from its three selects, 9 for a select pattern that is not one-hot
+  task automatic expect_true(input logic condition, input string what);
+    checks++;
+    if (condition !== 1'b1) begin
+      failures++;
+      $display("FAIL %0t %s (din %b dout %b)", $time, what, din, dout);
+    end
+  endtask
+
+  // conversion table: comparator code a3..a0, D, and the level of each DAC half
+  logic [3:0] table_code   [5] = '{4'b0000, 4'b0001, 4'b0011, 4'b0111, 4'b1111};
+  integer     table_d      [5] = '{-2, -1, 0, 1, 2};
+  integer     table_half_a [5] = '{-1, 0, 0, 1, 1};
+  integer     table_half_b [5] = '{-1, -1, 0, 0, 1};
+
+  // Bubble correction by counting: a bit stays 1 when two of itself and its two
+  // neighbours are 1, with a 1 below the lowest level and a 0 above the highest.
+  function automatic logic [3:0] corrected(input logic [3:0] raw);
+    logic [4:0] below;
+    logic [4:0] above;
+    below = {raw, 1'b1};
+    above = {1'b0, raw};
+    for (int k = 0; k < 4; k++)
+      corrected[k] = (int'(below[k]) + int'(raw[k]) + int'(above[k + 1])) >= 2;
+  endfunction
+
+  function automatic integer ones(input logic [3:0] code);
+    return int'(code[0]) + int'(code[1]) + int'(code[2]) + int'(code[3]);
+  endfunction
+
+  // selects of one half, {-Vref, 0, +Vref}, from its level
+  function automatic logic [2:0] one_hot(input integer half_level);
+    case (half_level)
+      1:       return 3'b001;
+      0:       return 3'b010;
+      -1:      return 3'b100;
+      default: return 3'bxxx;
+    endcase
+  endfunction
+
+  // level of one half from its selects, 9 when they are not one-hot
   function automatic integer half_level(input logic [2:0] select);
     case (select)
       3'b001:  return 1;
@@ -41,157 +85,205 @@ module megra_logic_test;
     endcase
   endfunction
 
-  // The DAC and D must agree whenever any select is up.
-  task automatic expect_agreement(input string what);
-    if (dout[5:0] != 0)
-      expect_equal(half_level(dout[2:0]) + half_level(dout[5:3]), dout[8:6] - 2, what);
+  // the 24 orders in which the four DONE outputs can arrive, four entries each
+  integer orders [96];
+
+  // expected D and selects for the bits that the register sees at the release
+  integer     want_d;
+  logic [2:0] want_a;
+  logic [2:0] want_b;
+
+  task automatic reference(input logic [3:0] raw);
+    logic [3:0] code;
+    code = corrected(raw);
+    want_d = ones(code) - 2;
+    want_a = one_hot(int'(code[0]) + int'(code[2]) - 1);
+    want_b = one_hot(int'(code[1]) + int'(code[3]) - 1);
   endtask
 
-  // reference: majority by counting
-  function automatic integer corrected(input logic [3:0] pattern, input integer k);
-    integer below, above;
-    below = (k == 0) ? 1 : pattern[k - 1];
-    above = (k == 3) ? 0 : pattern[k + 1];
-    return (below + pattern[k] + above) >= 2;
-  endfunction
+  // Monitors, on every output change. The selects must be cleared while PHI1 is
+  // high, never rise before ARM in this conversion, stay one-hot in each half and
+  // give the level that D[2:0] reports.
+  logic arm_seen = 1'b0;
+  always @(posedge arm) arm_seen = 1'b1;
+  always @(posedge phi1) arm_seen = 1'b0;
+  always @(negedge enable) arm_seen = 1'b0;
 
-  function automatic integer ones_of(input logic [3:0] pattern);
-    integer total = 0;
-    for (int k = 0; k < 4; k++) total += corrected(pattern, k);
-    return total;
-  endfunction
+  always @(dout) begin
+    #0;
+    if (dout[5:0] != 6'b0) begin
+      expect_true(!phi1, "select up while PHI1 is high");
+      expect_true(arm_seen, "select up before ARM");
+      expect_true(half_level(dout[2:0]) != 9 && half_level(dout[5:3]) != 9, "selects of a half not one-hot");
+      expect_equal(half_level(dout[2:0]) + half_level(dout[5:3]), int'(dout[8:6]) - 2, "DAC level against D");
+    end
+  end
 
-  // PHI1 high resets the comparators, which lowers DONE and the bound
-  task automatic reset_phase();
+  // One conversion, 25 ns from the rise of PHI1. The comparators decide in the
+  // given order (one of the 24, or from A0 up for -1) from PHI1D on; each one's Q moves first and its DONE follows. The
+  // comparator named undecided never decides, so the bound releases the code with
+  // the bit that its latch held. With late set it then decides against that bit.
+  integer previous_d;
+
+  task automatic convert(input logic [3:0] pattern, input integer order, input integer undecided,
+                         input logic late, input string name);
+    logic [3:0] seen;
+    integer k;
+
     phi1 = 1'b1;
     #0.2;
     done = 4'b0000;
     bound = 1'b0;
     #1;
-    expect_equal(dout[5:0], 0, "selects cleared while PHI1 is high");
+    expect_equal(dout[5:0], 0, {name, ": selects cleared while PHI1 is high"});
+    expect_equal(int'(dout[8:6]) - 2, previous_d, {name, ": D kept through PHI1"});
+    #10.7;
     phi1 = 1'b0;
-    #1;
+    #0.15;
+
+    seen = level;
+    for (int step = 0; step < 4; step++) begin
+      k = (order < 0) ? step : orders[4 * order + step];
+      #0.1;
+      if (k == undecided) continue;
+      seen[k] = pattern[k];
+      level[k] = pattern[k];
+      #0.03;
+      done[k] = 1'b1;
+      if (!(&done)) begin
+        #0.02;
+        expect_equal(dout[5:0], 0, {name, ": selects low before the release"});
+        expect_equal(int'(dout[8:6]) - 2, previous_d, {name, ": D held before the release"});
+      end
+    end
+
+    if (undecided >= 0) begin
+      #1;
+      expect_equal(dout[5:0], 0, {name, ": selects wait while one comparator is undecided"});
+      expect_equal(int'(dout[8:6]) - 2, previous_d, {name, ": D held while one comparator is undecided"});
+      bound = 1'b1;
+    end
+
+    // between the release and ARM
+    #0.1;
+    expect_equal(release_edge, 1, {name, ": released"});
+    expect_equal(dout[5:0], 0, {name, ": selects wait for ARM"});
+    reference(seen);
+    expect_equal(int'(dout[8:6]) - 2, want_d, {name, ": D on the release, code ", bits(seen)});
+
+    #0.2;
+    expect_equal(int'(dout[8:6]) - 2, want_d, {name, ": D after ARM, code ", bits(seen)});
+    expect_equal(dout[2:0], want_a, {name, ": half A selects, code ", bits(seen)});
+    expect_equal(dout[5:3], want_b, {name, ": half B selects, code ", bits(seen)});
+
+    if (late) begin
+      level[undecided] = ~level[undecided];
+      #0.03;
+      done[undecided] = 1'b1;
+      #1;
+      expect_equal(int'(dout[8:6]) - 2, want_d, {name, ": D kept after a late decision"});
+      expect_equal(dout[2:0], want_a, {name, ": half A kept after a late decision"});
+      expect_equal(dout[5:3], want_b, {name, ": half B kept after a late decision"});
+    end
+
+    previous_d = want_d;
+    wait_until_period_end();
   endtask
 
-  initial begin
-    integer pattern, ready, ones, previous, half_a, half_b;
-    logic [3:0] code;
-    logic [2:0] held_a, held_b;
+  realtime period_start;
 
+  task automatic wait_until_period_end();
+    #(period_start + 25.0 - $realtime);
+    period_start = $realtime;
+  endtask
+
+
+  initial begin
+    integer count;
+    logic [3:0] previous_pattern;
+
+    // the 24 orders in which the four DONE outputs can arrive
+    count = 0;
+    for (int a = 0; a < 4; a++)
+      for (int b = 0; b < 4; b++)
+        for (int c = 0; c < 4; c++)
+          for (int e = 0; e < 4; e++)
+            if (a != b && a != c && a != e && b != c && b != e && c != e) begin
+              orders[4 * count] = a;
+              orders[4 * count + 1] = b;
+              orders[4 * count + 2] = c;
+              orders[4 * count + 3] = e;
+              count++;
+            end
+
+    // reference against the table for the five thermometer codes
+    for (int row = 0; row < 5; row++) begin
+      reference(table_code[row]);
+      expect_equal(want_d, table_d[row], "reference D against the table");
+      expect_equal(half_level(want_a), table_half_a[row], "reference half A against the table");
+      expect_equal(half_level(want_b), table_half_b[row], "reference half B against the table");
+    end
+
+    // reset with the inputs idle
     level = 4'b0000;
     done = 4'b0000;
     bound = 1'b0;
     enable = 1'b0;
     phi1 = 1'b1;
     #1;
-    expect_equal(dout[8:6], 2, "code after reset");
-    expect_equal(dout[5:0], 0, "selects after reset");
-    expect_equal($isunknown(dout), 0, "no unknown output after reset");
+    expect_equal($isunknown(dout), 0, "no unknown output in reset");
+    expect_equal(dout[5:0], 0, "selects in reset");
+    expect_equal(int'(dout[8:6]) - 2, 0, "D in reset");
+    expect_equal(dout[9], 1, "fast start in reset");
     enable = 1'b1;
     #1;
     expect_equal($isunknown(dout), 0, "no unknown output after enable");
+    previous_d = 0;
+    #(25.0 - $realtime);
+    period_start = $realtime;
 
-    // decode, selects and code: every pattern, reached through every partial done
-    previous = 2;
-    for (pattern = 0; pattern < 16; pattern++) begin
-      reset_phase();
-      level = pattern[3:0];
-      for (ready = 0; ready < 15; ready++) begin
-        done = ready[3:0];
-        #1;
-        expect_equal(dout[5:0], 0, "selects cleared before the release");
-        expect_equal(dout[8:6], previous, "code held until the release");
-      end
-      done = 4'b1111;
-      #0.05;
-      expect_equal(dout[5:0], 0, "selects wait for ARM after the release");
-      expect_equal(dout[8:6], ones_of(pattern[3:0]), "code captured on the release");
-      #1;
-      for (int k = 0; k < 4; k++) code[k] = corrected(pattern[3:0], k);
-      ones = ones_of(pattern[3:0]);
-      half_a = code[0] + code[2] - 1;
-      half_b = code[1] + code[3] - 1;
-      expect_equal(dout[8:6], ones, "D + 2");
-      expect_equal(dout[2:0], half_a == 1 ? 3'b001 : half_a == 0 ? 3'b010 : 3'b100, "half A select");
-      expect_equal(dout[5:3], half_b == 1 ? 3'b001 : half_b == 0 ? 3'b010 : 3'b100, "half B select");
-      expect_agreement("DAC level equals D");
-      previous = ones;
-    end
+    // every comparator pattern, bubbles included, reached by every DONE order
+    for (int pattern = 0; pattern < 16; pattern++)
+      for (int order = 0; order < 24; order++)
+        convert(pattern[3:0], order, -1, 1'b0, $sformatf("pattern %b order %0d", pattern[3:0], order));
 
-    // thermometer codes pass unchanged
-    for (ones = 0; ones <= 4; ones++) begin
-      reset_phase();
-      level = 4'((1 << ones) - 1);
-      #1;
-      done = 4'b1111;
-      #1;
-      expect_equal(dout[8:6], ones, "thermometer code");
-      expect_agreement("thermometer code on the DAC");
-    end
+    // The bound: one comparator never decides and the code takes the bit that its
+    // latch held from the last conversion, then it decides against that bit.
+    for (int undecided = 0; undecided < 4; undecided++)
+      for (int held = 0; held < 2; held++)
+        for (int pattern = 0; pattern < 16; pattern++) begin
+          previous_pattern = held ? 4'b1111 : 4'b0000;
+          convert(previous_pattern, -1, -1, 1'b0, "ahead of the bound");
+          convert(pattern[3:0], -1, undecided, 1'b1,
+                  $sformatf("bound, comparator %0d undecided on %0d, pattern %b", undecided, held, pattern[3:0]));
+        end
 
-    // The top comparator never decides after a conversion at -0.6 V: its latch
-    // holds 0, the bound releases the code 0111, and D and the DAC agree on D = 1.
-    reset_phase();
-    level = 4'b0000;
-    #0.2;
-    done = 4'b1111;
-    #1;
-    reset_phase();
-    level = 4'b0111;
-    done = 4'b0111;
-    #2;
-    expect_equal(dout[5:0], 0, "selects wait while one comparator is undecided");
-    expect_equal(dout[8:6], 0, "code held while one comparator is undecided");
-    bound = 1'b1;
-    #0.05;
-    expect_equal(dout[5:0], 0, "selects wait for ARM after the bound");
-    #1;
-    expect_equal(dout[8:6], 3, "code from the held bit on the bound");
-    expect_equal(dout[2:0], 3'b001, "half A on the bound");
-    expect_equal(dout[5:3], 3'b010, "half B on the bound");
-    expect_agreement("DAC level equals D on the bound");
-
-    // The same comparator decides after the bound, against the bit it held.
-    held_a = dout[2:0];
-    held_b = dout[5:3];
-    level = 4'b1111;
-    #0.5;
-    done = 4'b1111;
-    #2;
-    expect_equal(dout[8:6], 3, "code kept after a late decision");
-    expect_equal(dout[2:0], held_a, "half A kept after a late decision");
-    expect_equal(dout[5:3], held_b, "half B kept after a late decision");
-    expect_agreement("DAC level equals D after a late decision");
-
-    // A late decision the other way, from a latch that held 1, changes nothing either.
-    reset_phase();
-    level = 4'b1111;
-    #0.2;
-    done = 4'b1111;
-    #1;
-    reset_phase();
-    level = 4'b1110;
-    done = 4'b1110;
-    #1;
-    bound = 1'b1;
-    #1;
-    expect_equal(dout[8:6], 4, "code from a held 1 on the bound");
-    level = 4'b1111;
-    #0.2;
-    done = 4'b1111;
-    #1;
-    expect_equal(dout[8:6], 4, "code kept after a late decision from a held 1");
-    expect_agreement("DAC level equals D after a late decision from a held 1");
-
-    // PHI1 clears the selects and keeps the code
+    // reset in the middle of a conversion, with the selects up
     phi1 = 1'b1;
-    #1;
-    expect_equal(dout[5:0], 0, "selects cleared at PHI1 with the release still high");
-    expect_equal(dout[8:6], 4, "code kept through PHI1");
+    #0.2;
     done = 4'b0000;
     bound = 1'b0;
+    #11.7;
     phi1 = 1'b0;
+    #0.15;
+    level = 4'b1111;
+    #0.03;
+    done = 4'b1111;
     #1;
+    expect_equal(dout[2:0], 3'b001, "half A up before the reset");
+    enable = 1'b0;
+    #0.5;
+    expect_equal(dout[5:0], 0, "selects cleared by the reset");
+    expect_equal(int'(dout[8:6]) - 2, 0, "D cleared by the reset");
+    expect_equal(dout[9], 1, "fast start on the reset");
+    expect_equal($isunknown(dout), 0, "no unknown output after a reset in a conversion");
+    enable = 1'b1;
+    previous_d = 0;
+    wait_until_period_end();
+    convert(4'b0001, -1, -1, 1'b0, "after the reset");
+
+    done = 4'b0000;
+    bound = 1'b0;
 
     // fast start: held while enable is low and for two clocks after the first
     // PHI1 falling edge that follows enable
@@ -199,7 +291,6 @@ module megra_logic_test;
     enable = 1'b0;
     #1;
     expect_equal(dout[9], 1, "fast start while disabled");
-    expect_equal($isunknown(dout), 0, "no unknown output after reset");
     enable = 1'b1;
     #1;
     expect_equal(dout[9], 1, "fast start right after enable");
@@ -216,11 +307,11 @@ module megra_logic_test;
 
     // enable rising with a PHI1 rising edge, at the same instant or 1 ps either side:
     // that edge is never one of the two
-    for (int order = 0; order < 3; order++) begin
+    for (int edge_order = 0; edge_order < 3; edge_order++) begin
       enable = 1'b0;
       phi1 = 1'b0;
       #1;
-      case (order)
+      case (edge_order)
         0: {enable, phi1} = 2'b11;
         1: begin enable = 1'b1; #0.001; phi1 = 1'b1; end
         2: begin phi1 = 1'b1; #0.001; enable = 1'b1; end
