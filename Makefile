@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 MERGED := $(patsubst %,build/merged/%.spice,$(DRAWN))
 
-.PHONY: all netlists rtl layout layout-png test ramp signoff comparator-cm mdac-sample stretched trip overrange-trip crossings mismatch mismatch-all mismatch-caps mismatch-mos mismatch-table ci-time plots results clean
+.PHONY: all netlists rtl layout layout-png test ramp signoff comparator-cm mdac-sample stretched trip overrange-trip crossings mismatch mismatch-all mismatch-caps mismatch-mos mismatch-table ci-time plots results results-rst clean
 
 all: netlists rtl layout
 
@@ -130,6 +130,10 @@ plots:
 
 results:
 	python3 tools/results_table.py $(RUN)/spec/values.csv signoff/megra.limits.toml
+
+# the same table for the datasheet
+results-rst:
+	python3 tools/results_table.py --rst $(RUN)/spec/values.csv signoff/megra.limits.toml
 
 clean:
 	rm -rf build

@@ -60,3 +60,17 @@ def test_values_refuses_garbled_tables(tmp_path):
     path.write_text("row,where,value,netlist\ngain,typ_1p20V_27C,70,\n")
     with pytest.raises(results_table.TableError):
         results_table.values(path)
+
+
+def test_rst_table_has_the_same_cells(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "gain,typ_1p20V_27C,78,dB,schematic\n"
+        "gain,slow_1p08V_85C,75,dB,extracted\n")
+    text = results_table.rst_table(results_table.limits(tmp_path / "limits.toml"), *results_table.values(tmp_path / "values.csv"))
+    lines = text.splitlines()
+    assert lines[:4] == [".. list-table::", "   :header-rows: 1", "", "   * - row"]
+    gain = lines.index("   * - gain")
+    assert lines[gain + 1:gain + 9] == ["     - ≥ 62", "     - dB", "     - extracted and schematic", "     - 78", "     - 75",
+                                        "     -", "     -", "   * - tone"]

@@ -48,8 +48,8 @@ def values(path):
     return found, views
 
 
-def table(limit_rows, measured, views):
-    lines = ["| row | limit | unit | view | " + " | ".join(CORNERS) + " |", "|---" * (4 + len(CORNERS)) + "|"]
+def cells_of(limit_rows, measured, views):
+    """Each row's name, limit, unit, view and worst figure at every corner."""
     for name, (bound, unit, upper) in limit_rows.items():
         cells = []
         for corner in CORNERS:
@@ -59,17 +59,32 @@ def table(limit_rows, measured, views):
                 continue
             worst = max(numbers) if upper else min(numbers)
             cells.append(f"{worst:.4g}" + (f" (worst of {len(numbers)})" if len(numbers) > 1 else ""))
-        view = " and ".join(sorted(views.get(name, ())))
-        lines.append(f"| {name} | {bound} | {unit} | {view} | " + " | ".join(cells) + " |")
+        yield [name, bound, unit, " and ".join(sorted(views.get(name, ()))), *cells]
+
+
+def table(limit_rows, measured, views):
+    lines = ["| row | limit | unit | view | " + " | ".join(CORNERS) + " |", "|---" * (4 + len(CORNERS)) + "|"]
+    lines += ["| " + " | ".join(row) + " |" for row in cells_of(limit_rows, measured, views)]
+    return "\n".join(lines)
+
+
+def rst_table(limit_rows, measured, views):
+    """The same table as an RST list-table, for the datasheet."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [["row", "limit", "unit", "view", *CORNERS], *cells_of(limit_rows, measured, views)]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in row[1:]]
     return "\n".join(lines)
 
 
 def main(argv):
+    rst = "--rst" in argv
+    argv = [word for word in argv if word != "--rst"]
     if len(argv) != 3:
-        print("usage: results_table.py VALUES_CSV LIMITS_TOML", file=sys.stderr)
+        print("usage: results_table.py [--rst] VALUES_CSV LIMITS_TOML", file=sys.stderr)
         return 2
     try:
-        print(table(limits(argv[2]), *values(argv[1])))
+        print((rst_table if rst else table)(limits(argv[2]), *values(argv[1])))
     except (TableError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
