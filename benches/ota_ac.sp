@@ -94,6 +94,9 @@ else
   let loop = -(v(outp) - v(outn)) / (v(fbp) - v(fbn))
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_gain.txt loop_db loop_deg
   let ota_db = db(v(outp) - v(outn)) - db(v(sumn) - v(sump))
   meas ac dc_gain find ota_db at=1k
   let feedback = mag((v(sump) - v(sumn)) / (v(fbp) - v(fbn)))

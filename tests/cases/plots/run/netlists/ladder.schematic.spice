@@ -1,0 +1,1 @@
+* name only: the plots take the view of each cell from the file names of a run
