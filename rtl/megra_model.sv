@@ -11,16 +11,16 @@
 module megra_model;
 
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam int  COUNT = 26;
+  localparam int  COUNT = 27;
 
   // parameters, in the order of the file's names
   string name [COUNT] = '{"temp_k", "vref", "cs_a", "cs_b", "cf", "cp_sample", "beta",
                           "gain_dc", "gain_full", "swing", "crossing_hz", "margin_deg", "slew",
                           "tail_share", "tail_s", "dac_s", "decide_s", "level_s", "bound_s",
                           "phase2_s", "kick_share", "offset_v",
-                          "dac_error_m2", "dac_error_m1", "dac_error_p1", "dac_error_p2"};
+                          "dac_error_m2", "dac_error_m1", "dac_error_p1", "dac_error_p2", "kick_residue_v"};
   // indices of the parameters in value[]
-  typedef enum int {TEMP_K, VREF, CS_A, CS_B, CF, CP_SAMPLE, BETA, GAIN_DC, GAIN_FULL, SWING, CROSSING_HZ, MARGIN_DEG, SLEW, TAIL_SHARE, TAIL_S, DAC_S, DECIDE_S, LEVEL_S, BOUND_S, PHASE2_S, KICK_SHARE, OFFSET_V, DAC_ERROR_M2, DAC_ERROR_M1, DAC_ERROR_P1, DAC_ERROR_P2} index_t;
+  typedef enum int {TEMP_K, VREF, CS_A, CS_B, CF, CP_SAMPLE, BETA, GAIN_DC, GAIN_FULL, SWING, CROSSING_HZ, MARGIN_DEG, SLEW, TAIL_SHARE, TAIL_S, DAC_S, DECIDE_S, LEVEL_S, BOUND_S, PHASE2_S, KICK_SHARE, OFFSET_V, DAC_ERROR_M2, DAC_ERROR_M1, DAC_ERROR_P1, DAC_ERROR_P2, KICK_RESIDUE_V} index_t;
   real value [COUNT];
   bit  given [COUNT];
 
@@ -187,8 +187,9 @@ module megra_model;
     open_loop = target;
     for (k = 0; k < 4; k++)
       open_loop = target / (1.0 + 1.0 / (open_gain(open_loop) * beta));
-    // offset at zero residue and the error that each DAC level leaves
-    open_loop = open_loop + value[OFFSET_V];
+    // offset at zero residue, what the next stage's kick leaves, and the
+    // error that each DAC level leaves
+    open_loop = open_loop + value[OFFSET_V] + value[KICK_RESIDUE_V] * next_level;
     case (dout[8:6])
       3'd0: open_loop = open_loop + value[DAC_ERROR_M2];
       3'd1: open_loop = open_loop + value[DAC_ERROR_M1];

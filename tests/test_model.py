@@ -74,7 +74,7 @@ def test_tail_fit_below_the_floor_is_none():
 
 
 def amplify_records(offset=-0.17e-3, errors=None, gain_full=3000.0, kick=0.3, share=1e-3, tail=3e-9,
-                    gain_dc=4000.0, beta=0.26, vref=0.4):
+                    gain_dc=4000.0, beta=0.26, vref=0.4, kick_residue=0.14e-3):
     errors = errors or {-2: -0.14e-3, -1: -0.07e-3, 0: 0.0, 1: 0.08e-3, 2: 0.15e-3}
     rows, steps = [], []
     for index, (vin, code, long) in enumerate(run.AMPLIFY_CONVERSIONS):
@@ -82,7 +82,7 @@ def amplify_records(offset=-0.17e-3, errors=None, gain_full=3000.0, kick=0.3, sh
         level = 1 - 2 * (k % 2)
         target = 2 * vin - code * vref
         gain = gain_full if long else gain_dc
-        final = run.closed_loop(target, gain, beta) + offset + errors[code]
+        final = run.closed_loop(target, gain, beta) + offset + errors[code] + (0.0 if long else kick_residue * level)
         row = {"k": k, "vin": vin, "code": code, "level": level, "vend": final, "vfinal": final, "vref": vref}
         if long:
             start = kick * level * vref
@@ -102,6 +102,7 @@ def test_amplify_parameters_known_answer():
     assert found["dac_error_p1"] == pytest.approx(0.08e-3, rel=1e-6)
     assert found["gain_full"] == pytest.approx(3000.0, rel=1e-6)
     assert found["kick_share"] == pytest.approx(0.3, rel=0.01)
+    assert found["kick_residue_v"] == pytest.approx(0.14e-3, rel=1e-6)
     assert found["tail_share"] == pytest.approx(1e-3, rel=0.05)
     assert found["tail_s"] == pytest.approx(3e-9, rel=0.05)
     assert found["vref"] == pytest.approx(0.4)

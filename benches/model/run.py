@@ -20,7 +20,11 @@ PHASE2_RISE = 12.55e-9
 # residue sampled 24.4 ns into the conversion, as lib/residue.sp reads it
 PHASE2_TIME = 24.4e-9 - PHASE2_RISE
 NEAR_LEVEL = 0.01
-WARMUP = 8
+# The model describes a stage in continuous operation. At slow_1p08V_m40C the
+# first conversions 200 ns after EN, where the residue bench starts, still carry
+# the output common mode's start-up, so the block and stage runs here start
+# their records 300 ns after EN.
+WARMUP = 12
 # The model clips the residue where the output devices leave saturation,
 # taken as 0.15 V from either rail on each side.
 SWING_HEADROOM = 0.15
@@ -228,17 +232,20 @@ def amplify_parameters(rows, steps, caps, loop, dac_s):
     settled = [row for row in rows if row["vfinal"] == row["vend"]]
     by_code = {}
     for row in settled:
-        by_code.setdefault(int(row["code"]), []).append(row["vend"] - closed_loop(target(row), loop["gain_dc"], beta))
-    if sorted(by_code) != [-2, -1, 0, 1, 2] or any(len(values) != 2 for values in by_code.values()):
-        raise BenchError("amplify.txt: the zero residues are not two at every code")
-    offset = statistics.fmean(by_code[0])
-    errors = {code: statistics.fmean(values) - offset for code, values in by_code.items()}
+        by_code.setdefault(int(row["code"]), {})[int(row["level"])] = row["vend"] - closed_loop(target(row), loop["gain_dc"], beta)
+    if sorted(by_code) != [-2, -1, 0, 1, 2] or any(sorted(pair) != [-1, 1] for pair in by_code.values()):
+        raise BenchError("amplify.txt: the zero residues are not one for each level at every code")
+    offset = statistics.fmean(by_code[0].values())
+    errors = {code: statistics.fmean(pair.values()) - offset for code, pair in by_code.items()}
+    # what is left at the end of PHI2 of the next stage's kick, for each of its levels
+    kick_residue = statistics.fmean((pair[1] - pair[-1]) / 2 for pair in by_code.values())
 
     long = [row for row in rows if row["vfinal"] != row["vend"]]
     if len(long) != 4:
         raise BenchError("amplify.txt: not four step conversions")
     gains = []
     for row in long:
+        # the kick's share has gone by the end of the stretched PHI2
         static = row["vfinal"] - offset - errors[int(row["code"])]
         ratio = target(row) / static - 1
         if ratio <= 0:
@@ -259,7 +266,7 @@ def amplify_parameters(rows, steps, caps, loop, dac_s):
         times.append(tail)
     return {"vref": vref, "offset_v": offset, "dac_error_m2": errors[-2], "dac_error_m1": errors[-1],
             "dac_error_p1": errors[1], "dac_error_p2": errors[2], "gain_full": gain_full,
-            "kick_share": statistics.fmean(kicks), "slew": statistics.fmean(slews),
+            "kick_share": statistics.fmean(kicks), "kick_residue_v": kick_residue, "slew": statistics.fmean(slews),
             "tail_share": statistics.fmean(shares), "tail_s": statistics.fmean(times)}
 
 
@@ -364,7 +371,10 @@ def main():
         print(f"param_{name} = {value:.6g}")
 
     # the transistor stage on the residue bench's inputs
-    _, seconds = simulate(folder, "residue", flatten(ROOT / "benches" / "residue.sp"))
+    deck, count = re.subn(r"(?m)^let warmup = 8$", f"let warmup = {WARMUP}", flatten(ROOT / "benches" / "residue.sp"))
+    if count != 1:
+        raise BenchError("benches/residue.sp: no warm-up line to lengthen")
+    _, seconds = simulate(folder, "residue", deck)
     cpu += seconds
     records = [record for record in stage.conversions(folder / "conversions.txt")][:INPUTS]
     if len(records) != INPUTS:
