@@ -50,3 +50,16 @@ def test_collect_refuses_missing_logs(tmp_path):
     (folder / "run.log").write_text("crashed\n")
     with pytest.raises(cpu_times.LogError):
         cpu_times.collect(tmp_path)
+
+
+def test_collect_reads_command_benches(tmp_path):
+    deck = tmp_path / "spec" / "ramp" / "typ"
+    deck.mkdir(parents=True)
+    (deck / "run.log").write_text("cpu_s = 100.0\n")
+    command = tmp_path / "spec" / "model" / "typ"
+    command.mkdir(parents=True)
+    (command / "command.log").write_text("residue_delta_mv = 0.3\nngspice_cpu_s = 600.0\ncpu_s = 650.0\n")
+    assert sorted(cpu_times.collect(tmp_path)) == [("model", "typ", 650.0), ("ramp", "typ", 100.0)]
+    (command / "command.log").write_text("residue_delta_mv = 0.3\n")
+    with pytest.raises(cpu_times.LogError):
+        cpu_times.collect(tmp_path)

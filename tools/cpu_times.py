@@ -21,9 +21,10 @@ def cpu_seconds(text):
 
 
 def collect(folder):
-    """(bench, run, seconds) for every run log below folder/spec."""
+    """(bench, run, seconds) for every run log below folder/spec: a deck's
+    run.log, or a command bench's command.log."""
     spec = Path(folder) / "spec"
-    logs = sorted(spec.glob("*/**/run.log"))
+    logs = sorted([*spec.glob("*/**/run.log"), *spec.glob("*/**/command.log")])
     if not logs:
         raise LogError(f"{spec}: no run logs")
     rows = []

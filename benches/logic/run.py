@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic testbench and reset test in Icarus, with their failure and unknown-output counts."""
 import os
+import resource
 import re
 import shutil
 import subprocess
@@ -78,6 +79,8 @@ def main():
     print(f"checks = {passed + failed}")
     print(f"failures = {failed}")
     print(f"reset_unknowns = {unknowns}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

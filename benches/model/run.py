@@ -5,6 +5,7 @@ inputs and their residues are compared."""
 import math
 import os
 import re
+import resource
 import statistics
 import subprocess
 import sys
@@ -394,12 +395,14 @@ def main():
     worst, forced = agreement(records, model_rows)
     print(f"residue_delta_mv = {worst * 1e3:.6g}")
     print(f"forced_points = {forced}")
-    print(f"block_cpu_s = {cpu:.1f}")
 
     # the 12-bit pipeline around the model at this corner's parameters
     figures = pipeline.run(folder / "params.txt", folder / "pipeline", PIPELINE_RAMP, PIPELINE_SINE, 1)
     print(f"pipeline_dnl_lsb = {figures['pipeline_dnl_lsb']:.6g}")
     print(f"pipeline_sndr_db = {figures['pipeline_sndr_db']:.6g}")
+    print(f"ngspice_cpu_s = {cpu:.1f}")
+    mine, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {mine.ru_utime + mine.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
