@@ -287,3 +287,25 @@ current design are in the README, from the sign-off run.
      - Not mended. 76 fingers centred the error (-15.4 to 9.1 mV) but made the start-up CM undershoot
        to -32 mV at slow_1p08V_m40C, where cm_settle then missed at 224.4 ns. The 72 fingers stay, and
        the crossings are listed on ``signoff/pending``.
+   * - The stage model missed the transistors by 1.38 mV at slow_1p08V_m40C in its first cut
+       (model bench, ``signoff sim signoff/megra.toml model``), with every other point of the three
+       other corners within 0.35 mV.
+     - Two terms were missing. At the end of PHI2 the residue still carries a part of the next stage's
+       kick, about 0.13 mV with the sign of that stage's level, and the first conversions 200 ns after
+       EN carry the output CM's start-up at that corner.
+     - The amplify block measures the kick's remainder from zero residues at both levels, and the
+       model bench's records start 300 ns after EN. The full-scale points still missed (next row).
+   * - With those terms the model still missed by 1.85 mV at slow_1p08V_m40C, at the two ±0.6 V inputs
+       that follow a zero residue. The amplify block's step response shows why: a full-scale step
+       overshoots by about 107 mV differential 7 ns into PHI2 and leaves 1.3 to 2.2 mV 11.85 ns into
+       it, while a ±0.325 V residue settles to within 0.05 mV.
+     - Large-signal recovery of the OTA's first stage at the edge of the output swing, which the
+       model's slewing and two-pole settling do not describe. The later DAC of the flow-timed bridges
+       (1.6 ns into PHI2 at this corner) leaves less time for it.
+     - Not mended in the model. The fix belongs to the circuit (a first stage that stays linear through
+       a full-scale step, and an earlier DAC), and the row is listed on ``signoff/pending``.
+   * - The model's decision time, taken as a fixed part plus regeneration from the overdrive, gave a
+       negative regeneration time.
+     - Near a level the decision takes 0.37 to 0.44 ns at typical whether the overdrive is 10, 1 or 0.1
+       mV, because the latch also works against the bit it held from the previous conversion.
+     - The model takes one measured decision time for inputs within 10 mV of a level.

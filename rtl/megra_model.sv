@@ -5,22 +5,22 @@
 // feed the product logic (megra_logic) for bubble correction, selects and D, and
 // the residue is the charge balance of Cs, Cf and Cp with the OTA's finite gain.
 // In PHI2 the output starts from the next stage's kick and settles from the
-// moment the DAC closes: slewing, then a two-pole loop with a slow tail. Every
-// parameter comes from block simulations at one corner, read by load() from a
-// file of "name value" lines in SI units.
+// moment the DAC closes: slewing, then a two-pole loop. Every parameter comes
+// from block simulations at one corner, read by load() from a file of
+// "name value" lines in SI units.
 module megra_model;
 
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam int  COUNT = 27;
+  localparam int  COUNT = 25;
 
   // parameters, in the order of the file's names
   string name [COUNT] = '{"temp_k", "vref", "cs_a", "cs_b", "cf", "cp_sample", "beta",
                           "gain_dc", "gain_full", "swing", "crossing_hz", "margin_deg", "slew",
-                          "tail_share", "tail_s", "dac_s", "decide_s", "level_s", "bound_s",
+                          "dac_s", "decide_s", "level_s", "bound_s",
                           "phase2_s", "kick_share", "offset_v",
                           "dac_error_m2", "dac_error_m1", "dac_error_p1", "dac_error_p2", "kick_residue_v"};
   // indices of the parameters in value[]
-  typedef enum int {TEMP_K, VREF, CS_A, CS_B, CF, CP_SAMPLE, BETA, GAIN_DC, GAIN_FULL, SWING, CROSSING_HZ, MARGIN_DEG, SLEW, TAIL_SHARE, TAIL_S, DAC_S, DECIDE_S, LEVEL_S, BOUND_S, PHASE2_S, KICK_SHARE, OFFSET_V, DAC_ERROR_M2, DAC_ERROR_M1, DAC_ERROR_P1, DAC_ERROR_P2, KICK_RESIDUE_V} index_t;
+  typedef enum int {TEMP_K, VREF, CS_A, CS_B, CF, CP_SAMPLE, BETA, GAIN_DC, GAIN_FULL, SWING, CROSSING_HZ, MARGIN_DEG, SLEW, DAC_S, DECIDE_S, LEVEL_S, BOUND_S, PHASE2_S, KICK_SHARE, OFFSET_V, DAC_ERROR_M2, DAC_ERROR_M1, DAC_ERROR_P1, DAC_ERROR_P2, KICK_RESIDUE_V} index_t;
   real value [COUNT];
   bit  given [COUNT];
 
@@ -121,20 +121,17 @@ module megra_model;
   endfunction
 
   // Output after time_s of PHI2 from start_v towards target_v: slewing while
-  // the step is larger than the linear range, then the linear response with a
-  // share of the step left in a slow tail.
+  // the step is larger than the linear range, then the linear response.
   function automatic real settled(input real start_v, input real target_v, input real time_s);
-    real step, linear_range, slewing, remaining, tail;
+    real step, size, linear_range, slewing;
     step = target_v - start_v;
+    size = step < 0 ? -step : step;
     linear_range = value[SLEW] / (2.0 * 3.14159265358979 * value[CROSSING_HZ]);
-    slewing = 0.0;
-    if ((step < 0 ? -step : step) > linear_range)
-      slewing = ((step < 0 ? -step : step) - linear_range) / value[SLEW];
+    slewing = size > linear_range ? (size - linear_range) / value[SLEW] : 0.0;
     if (time_s < slewing)
       return start_v + (step < 0 ? -1.0 : 1.0) * value[SLEW] * time_s;
-    remaining = step - (step < 0 ? -1.0 : 1.0) * value[SLEW] * slewing;
-    tail = value[TAIL_SHARE] * step * $exp(-time_s / value[TAIL_S]);
-    return target_v - remaining * (1.0 - linear_step(time_s - slewing)) - tail;
+    return target_v - (step < 0 ? -1.0 : 1.0) * (size > linear_range ? linear_range : size)
+                      * (1.0 - linear_step(time_s - slewing));
   endfunction
 
   // One conversion. next_level is the next stage's DAC level (-1, 0 or +1, in

@@ -51,29 +51,17 @@ def test_decision_parameters_fail_on_a_bound_before_the_decision():
         run.decision_parameters(rows, [-0.3, -0.1, 0.1, 0.3])
 
 
-def step_wave(final, start, share, tail, dac=0.75e-9):
-    step = final - start
+def step_wave(final, start, slew=3e8, dac=0.75e-9):
+    """A step that slews from the DAC's closing to its final value."""
     wave = []
     for j in range(97):
-        time = j * 0.25e-9
-        since = max(0.0, time - dac)
-        value = final - step * math.exp(-since / 0.3e-9) - share * step * math.exp(-since / tail) if time >= dac else start
-        wave.append((time, value))
+        since = max(0.0, j * 0.25e-9 - dac)
+        moved = min(abs(final - start), slew * since)
+        wave.append((j * 0.25e-9, start + math.copysign(moved, final - start)))
     return wave
 
 
-@pytest.mark.parametrize("share", [2e-3, -1.5e-3])
-def test_tail_fit_known_answer(share):
-    found_share, found_tail = run.tail_fit(step_wave(0.4, -0.1, share, 3e-9), 0.4, 0.5, 0.75e-9)
-    assert found_share == pytest.approx(share, rel=0.02)
-    assert found_tail == pytest.approx(3e-9, rel=0.02)
-
-
-def test_tail_fit_below_the_floor_is_none():
-    assert run.tail_fit(step_wave(0.4, -0.1, 1e-6, 3e-9), 0.4, 0.5, 0.75e-9)[0] == 0.0
-
-
-def amplify_records(offset=-0.17e-3, errors=None, gain_full=3000.0, kick=0.3, share=1e-3, tail=3e-9,
+def amplify_records(offset=-0.17e-3, errors=None, gain_full=3000.0, kick=0.3,
                     gain_dc=4000.0, beta=0.26, vref=0.4, kick_residue=0.14e-3):
     errors = errors or {-2: -0.14e-3, -1: -0.07e-3, 0: 0.0, 1: 0.08e-3, 2: 0.15e-3}
     rows, steps = [], []
@@ -86,7 +74,7 @@ def amplify_records(offset=-0.17e-3, errors=None, gain_full=3000.0, kick=0.3, sh
         row = {"k": k, "vin": vin, "code": code, "level": level, "vend": final, "vfinal": final, "vref": vref}
         if long:
             start = kick * level * vref
-            wave = step_wave(final, start, share, tail)
+            wave = step_wave(final, start)
             steps += [{"k": k, "time": time, "vout": value} for time, value in wave]
             row["vend"] = run.interpolate(wave, run.PHASE2_TIME)
         rows.append(row)
@@ -101,10 +89,9 @@ def test_amplify_parameters_known_answer():
     assert found["dac_error_m2"] == pytest.approx(-0.14e-3, rel=1e-6)
     assert found["dac_error_p1"] == pytest.approx(0.08e-3, rel=1e-6)
     assert found["gain_full"] == pytest.approx(3000.0, rel=1e-6)
-    assert found["kick_share"] == pytest.approx(0.3, rel=0.01)
+    assert found["kick_share"] == pytest.approx(0.3, rel=1e-6)
     assert found["kick_residue_v"] == pytest.approx(0.14e-3, rel=1e-6)
-    assert found["tail_share"] == pytest.approx(1e-3, rel=0.05)
-    assert found["tail_s"] == pytest.approx(3e-9, rel=0.05)
+    assert found["slew"] == pytest.approx(3e8, rel=1e-6)
     assert found["vref"] == pytest.approx(0.4)
 
 

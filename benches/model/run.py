@@ -222,8 +222,8 @@ def closed_loop(target, gain, beta):
 
 
 def amplify_parameters(rows, steps, caps, loop, dac_s):
-    """Offsets, DAC level errors, gain at full swing, kick, slew and the slow
-    tail from the amplify block's records."""
+    """Offsets, DAC level errors, gain at full swing, the kick and the slew
+    from the amplify block's records."""
     cs, cf, beta = caps["cs"], caps["cf"], caps["beta"]
     vref = statistics.fmean(row["vref"] for row in rows)
 
@@ -254,7 +254,7 @@ def amplify_parameters(rows, steps, caps, loop, dac_s):
         gains.append(1 / (ratio * beta))
     gain_full = statistics.fmean(gains)
 
-    kicks, slews, shares, times = [], [], [], []
+    kicks, slews = [], []
     for row in long:
         wave = [(step["time"], step["vout"]) for step in steps if step["k"] == row["k"]]
         if len(wave) < 40:
@@ -262,13 +262,9 @@ def amplify_parameters(rows, steps, caps, loop, dac_s):
         start = interpolate(wave, dac_s)
         kicks.append(start / (row["level"] * vref))
         slews.append(max(abs(b[1] - a[1]) / (b[0] - a[0]) for a, b in zip(wave, wave[1:]) if a[0] >= dac_s))
-        share, tail = tail_fit(wave, row["vfinal"], row["vfinal"] - start, dac_s)
-        shares.append(share)
-        times.append(tail)
     return {"vref": vref, "offset_v": offset, "dac_error_m2": errors[-2], "dac_error_m1": errors[-1],
             "dac_error_p1": errors[1], "dac_error_p2": errors[2], "gain_full": gain_full,
-            "kick_share": statistics.fmean(kicks), "kick_residue_v": kick_residue, "slew": statistics.fmean(slews),
-            "tail_share": statistics.fmean(shares), "tail_s": statistics.fmean(times)}
+            "kick_share": statistics.fmean(kicks), "kick_residue_v": kick_residue, "slew": statistics.fmean(slews)}
 
 
 def interpolate(wave, at):
@@ -276,23 +272,6 @@ def interpolate(wave, at):
         if t0 <= at <= t1:
             return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
     raise BenchError(f"no sample around {at:.3g} s")
-
-
-def tail_fit(wave, final, step, dac_s, first=6e-9, floor=20e-6):
-    """Share of the step and time constant of the slow part left after the
-    loop's own response, from the error to the final value after first."""
-    points = [(time - dac_s, (value - final) / -step) for time, value in wave if time >= first]
-    points = [(time, share) for time, share in points if abs(share * step) > floor]
-    if len(points) < 3 or len({share > 0 for _, share in points}) != 1:
-        return 0.0, 1e-9
-    sign = 1 if points[0][1] > 0 else -1
-    xs = [time for time, _ in points]
-    ys = [math.log(abs(share)) for _, share in points]
-    mean_x, mean_y = statistics.fmean(xs), statistics.fmean(ys)
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
-    if slope >= 0:
-        return 0.0, 1e-9
-    return sign * math.exp(mean_y - slope * mean_x), -1 / slope
 
 
 # comparison
