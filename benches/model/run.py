@@ -230,7 +230,10 @@ def amplify_parameters(rows, steps, caps, loop, dac_s):
     def target(row):
         return (cs * row["vin"] - cs / 2 * row["code"] * vref) / cf
 
-    settled = [row for row in rows if row["vfinal"] == row["vend"]]
+    if [int(row["k"]) for row in rows] != list(range(WARMUP, WARMUP + len(AMPLIFY_CONVERSIONS))):
+        raise BenchError("amplify.txt: not the conversions of the amplify run")
+    stretched = {WARMUP + index for index, (_, _, long) in enumerate(AMPLIFY_CONVERSIONS) if long}
+    settled = [row for row in rows if row["k"] not in stretched]
     by_code = {}
     for row in settled:
         by_code.setdefault(int(row["code"]), {})[int(row["level"])] = row["vend"] - closed_loop(target(row), loop["gain_dc"], beta)
@@ -241,9 +244,7 @@ def amplify_parameters(rows, steps, caps, loop, dac_s):
     # what is left at the end of PHI2 of the next stage's kick, for each of its levels
     kick_residue = statistics.fmean((pair[1] - pair[-1]) / 2 for pair in by_code.values())
 
-    long = [row for row in rows if row["vfinal"] != row["vend"]]
-    if len(long) != 4:
-        raise BenchError("amplify.txt: not four step conversions")
+    long = [row for row in rows if row["k"] in stretched]
     gains = []
     for row in long:
         # the kick's share has gone by the end of the stretched PHI2
