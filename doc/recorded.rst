@@ -1472,3 +1472,215 @@ Not run:
 - No run has the resistors' mismatch alone. Only the full run includes it, for the
   rppd resistors of the ladder, the comparators, the release cell, the bias cell and
   the OTA.
+
+Stage model
+-----------
+
+The model bench (``benches/model/run.py``, a command bench of
+``signoff/megra.toml``) measures the stage model's parameters at its corner from
+four block runs, then runs the transistor stage and the model on the residue
+bench's 33 inputs and compares the residues. The block runs are:
+
+- the noise deck (``benches/noise.sp``) for Cs, Cf and the summing node's
+  capacitance, the feedback factor, and the loop at the circuit's own feedback
+  factor (the OTA's DC gain, the crossing and the phase margin);
+- ``benches/model/trip.sp``, the four comparators on the ladder, each trip point
+  bisected to 25 uV;
+- ``benches/model/path.sp``, the sub-ADC, logic and MDAC without the amplifier,
+  for the DAC's closing time, the decision times and the bound;
+- ``benches/model/amplify.sp``, the MDAC and amplifier with the next stage's
+  load and the DAC selects driven at the measured time: four full-scale steps
+  with PHI2 stretched by 20 ns, and zero residues at every code with both levels
+  of the next stage, for the offset, each DAC level's error, the gain at full
+  swing, the kick, its remainder at the end of PHI2, and the slew rate.
+
+The transistor run and the model compare where both pick the same code. At
+±0.3 V, where the input sits on a level, the model takes the transistors' D
+(two points at every corner). ``model.residue_delta_mv`` is the largest
+\|Vres(model) − Vres(transistors)\| over the 33 points.
+
+The runs below are ``signoff sim signoff/megra.toml model --corner CORNER`` on
+commit d85bb85 (extracted OTA core, the other cells schematic, and the model
+of that commit, whose slow-tail term fitted to zero at every corner and was then
+taken out).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_85C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - model against transistors (``residue_delta_mv``, at most 0.5)
+     - 0.347 mV
+     - 0.240 mV
+     - 1.846 mV, missed
+     - 0.263 mV
+   * - pipeline DNL (``pipeline_dnl_lsb``, stretch 0.5)
+     - 0.19 LSB
+     - 0.27 LSB
+     - 0.20 LSB
+     - 0.17 LSB
+   * - pipeline SNDR (``pipeline_sndr_db``, stretch 62)
+     - 72.7 dB
+     - 72.6 dB
+     - 72.9 dB
+     - 72.8 dB
+   * - OTA DC gain, at full swing
+     - 4024, 3344
+     - 3128, 2375
+     - 5107, 4078
+     - 4920, 4321
+   * - feedback factor, crossing, margin
+     - 0.262, 155 MHz, 70.6 deg
+     - 0.268, 126 MHz, 72.0 deg
+     - 0.268, 124 MHz, 68.3 deg
+     - 0.253, 191 MHz, 68.7 deg
+   * - DAC closes after PHI2 rises
+     - 1.26 ns
+     - 1.62 ns
+     - 1.61 ns
+     - 1.05 ns
+   * - offset, remainder of the kick
+     - −0.168 mV, −0.002 mV
+     - −0.175 mV, −0.079 mV
+     - −0.112 mV, −0.131 mV
+     - −0.130 mV, −0.003 mV
+   * - CPU time of the bench
+     - about 700 s
+     - about 650 s
+     - about 700 s
+     - about 720 s
+
+At slow_1p08V_m40C the model misses at the two ±0.6 V inputs that follow a zero
+residue (−1.65 and +1.85 mV), and every other point is within 0.30 mV. The
+amplify block's stretched steps show the cause: a full-scale step overshoots by
+about 107 mV differential 7 ns into PHI2 and still carries 1.3 to 2.2 mV 11.85 ns
+into it, while a ±0.325 V residue settles to within 0.05 mV. The OTA's first
+stage leaves its linear range there, which the model's slewing and two-pole
+settling do not describe. The DAC of these runs closes 1.6 ns into PHI2, with the
+bridge delays that the logic flow gives at the kit's slow library. The first cut
+of the bench, with records from 200 ns after EN and without the kick's
+remainder, missed by 1.38 mV there (0.35 mV at typical).
+
+Planted model fault
+~~~~~~~~~~~~~~~~~~~
+
+``tests/cases/faults/top_plate_late.patch`` drives the MDAC's top-plate switches
+from the delayed sample clock, so the stage loses bottom-plate sampling. It was
+applied to a copy of commit d85bb85 and the model bench run there at
+typ_1p20V_27C: ``model.residue_delta_mv`` read 0.697 mV against 0.347 mV on the
+clean stage, so model_agreement fails (0.5 mV at most). Its ``[[fault]]`` entry
+runs with ``--release`` only, because it reruns the model bench at every corner.
+The other corners were not run with the fault.
+
+Pipeline model
+--------------
+
+We run the stage's real-number model (``rtl/megra_model.sv``) inside a 12-bit
+pipelined ADC model, ``rtl/megra_pipeline.sv``, with ``rtl/pipeline_bench.sv``
+as its testbench. The input spans +-Vref differential, and one reference (the
+``vref`` of the parameter file) serves every stage. Only MEGRA is a model of
+the circuit. The first stage, the back end and the flash are ideal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Levels
+     - Code
+     - Gain
+     - Weight in the output code
+   * - first stage, 3.5 bits effective
+     - 14, at odd sixteenths of Vref, dithered
+     - -7 to 7
+     - 8
+     - 256
+   * - MEGRA model
+     - 4, from the parameter file
+     - -2 to 2
+     - 2
+     - 128
+   * - six ideal 1.5-bit stages
+     - +-Vref/4
+     - -1 to 1
+     - 2
+     - 64, 32, 16, 8, 4, 2
+   * - 2-bit flash
+     - -Vref/2, 0, +Vref/2
+     - 0 to 3
+     -
+     - 1
+
+The output code is the weighted sum plus 2046, clipped to 0 to 4095, so an
+ideal chain gives floor(2048 (Vin/Vref + 1)). The first stage's 14 levels move
+together by a pseudo-random dither, uniform over +-Vref/8 (one level spacing)
+and drawn anew for every sample from its own seed. Its residue 8Vin - D Vref
+then covers +-1.5 Vref instead of +-0.5 Vref, which is exactly the range that
+MEGRA accepts. The output code stays right, because the first stage's DAC
+follows its own code. The MEGRA model runs with its sampled noise on, and its
+kick comes from the first 1.5-bit stage's code of the previous sample.
+
+``make pipeline`` runs two variants with the same dither and noise seeds, in
+``build/pipeline/megra`` and ``build/pipeline/outer_off`` (``make -j2 pipeline``
+runs them side by side). The second takes MEGRA's two outer comparators out
+(``outer_off``), which makes it a 1.5-bit stage whose residue leaves +-Vref
+for |Vin| > 0.3 V. Each variant records two runs:
+
+- DNL from the code density of a full-scale ramp of 262,144 samples (64 per
+  code), placed so that an ideal converter puts exactly 64 into every code. The
+  two end codes are left out.
+- SNDR from a coherent sine of 65,536 samples, 8191 cycles (5.00 MHz at
+  40 MS/s) at -0.5 dBFS, with no window.
+
+``make pipeline-plots`` draws ``doc/pipeline_dnl.png`` and
+``doc/pipeline_spectrum.png`` from the files of the (1+1) run (``dnl.txt``,
+``spectrum.txt``, ``figures.txt``).
+
+Results
+~~~~~~~
+
+One run of ``make -j2 pipeline`` with the parameters that the model bench
+measured at slow_1p08V_85C on commit d85bb85 (``signoff sim signoff/megra.toml
+model --corner slow_1p08V_85C``, extracted OTA core, the other cells schematic).
+These are model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - (1+1) stage
+     - Outer comparators out
+     - Specification (stretch)
+   * - largest \|DNL\| (``pipeline_dnl_lsb``)
+     - 0.27 LSB
+     - 16.7 LSB
+     - 0.5 LSB
+   * - SNDR (``pipeline_sndr_db``)
+     - 72.6 dB
+     - 38.1 dB
+     - 62 dB
+   * - CPU time
+     - 34 s
+     - 34 s
+     -
+
+With the outer comparators out, MEGRA's residue leaves ±Vref for about 28 % of
+a ramp's samples (the share of first-stage residues beyond 0.75 Vref under this
+dither), the back end runs into its end codes, and the converter loses some
+35 dB. That is the range that the (1+1) structure buys back.
+
+With the (1+1) stage the SNDR is what the noise predicts. An ideal 12-bit
+converter gives 73.5 dB at -0.5 dBFS. MEGRA's sampled noise of about 200 uV rms
+appears as 25 uV at the converter's input behind the gain of 8, beside 56 uV of
+quantization noise, which costs about 0.8 dB. The DNL is set by the record, not
+by the stage: the noise spreads each code's count, so the DNL of single codes
+has a sigma of about 0.05 LSB at 64 hits a code, and the figure is the largest
+of 4094 such draws.
+
+The same records (262,144 ramp samples and a 65,536-point sine) run in the model
+bench at every corner of the sign-off, in about 17 s of CPU each. An earlier run
+with ``tests/cases/model/plain.params`` (an OTA gain of 4000, β = 0.26, exact
+thresholds, no offset) gave 0.19 LSB and 72.7 dB, and 16.6 LSB and 38.1 dB with
+the outer comparators out.

@@ -148,6 +148,10 @@ These runs stay outside CI, and `doc/recorded.rst` keeps their figures, misses i
 | `make -k -j4 crossings` | each block's shortest bench and the residue bench, with the drawn core extracted, at fast_1p08V_85C, slow_1p08V_85C_bcs and fast_1p32V_m40C_wcs |
 | `make mismatch` | 30 mismatch samples of the residue bench at typical: every device, capacitors alone and MOS alone |
 | `make layout-png` | `doc/ota_core.png`, the drawn OTA core from its GDS |
+| `make -j2 pipeline PARAMS=FILE` | the 12-bit pipeline model with long records, with MEGRA's parameters from a model run's `params.txt`, once as a (1+1) stage and once with its outer comparators out |
+| `make flow` | the logic through the kit's OpenROAD flow at its slow and fast libraries, into `build/flow` |
+| `make logic` | the logic's self-checking bench and reset test, into `build/logic/bench` |
+| `make datasheet-plots` | the datasheet's plots from a sign-off run (`RUN`, default `build/signoff/megra`) |
 
 ## Getting started
 
@@ -168,12 +172,14 @@ The project needs `signoff` (read `signoff help`), which runs every bench at eve
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells: comparator, ladder, release, mdac, ota, cmfb, bias |
+| cells/ | xschem leaf cells (comparator, ladder, release, mdac, ota, cmfb, bias), with a symbol for each and one for the stage (megra.sym) |
 | layout/ | the Magic script that draws the OTA core (ota, cmfb, bias), the EXTBlock step, the extraction configuration and the layout plot |
 | spice/ | hand-written levels above them: sub-ADC, logic co-simulation, amplifier, stage top |
-| rtl/ | decode and switch-control logic |
+| rtl/ | decode and switch-control logic, the stage's real-number model and the pipeline model |
+| flow/ | the OpenROAD flow of the logic: configuration, constraints and its script |
+| mk/ | make targets of the logic, the pipeline model and the datasheet plots |
 | benches/ | ngspice decks, their shared sources and load, and the scripts that turn records into figures |
 | signoff/ | sign-off configurations of the stage (megra) and of the drawn OTA core (ota_core), the locked limits, the pending list |
 | tests/ | tests of the measurement scripts and the logic, and the planted faults (tests/cases/faults) |
 | tools/ | CPU-time log, the ramp plot, the results table and the finger merge of the extracted core |
-| doc/ | design review, design failures, runs recorded outside CI |
+| doc/ | datasheet, design review, design failures, runs recorded outside CI |
