@@ -119,23 +119,7 @@ def palette():
 
 def read_columns(path, columns):
     """Rows of a whitespace table under a header that names the columns, as ngspice's wrdata writes it."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != tuple(columns):
-        raise RecordError(f"{path}: header is not {' '.join(columns)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(columns):
-            raise RecordError(f"{path}:{number}: {len(words)} fields, not {len(columns)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: not a finite number")
-        rows.append(dict(zip(columns, values)))
+    rows = stage.read(path, columns, unmeasured=None)
     if len(rows) < 2:
         raise RecordError(f"{path}: fewer than two rows")
     return rows

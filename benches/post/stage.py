@@ -47,8 +47,9 @@ class Conversion:
         return abs(self.vres - self.ideal)
 
 
-def read(path, columns=COLUMNS):
-    """Rows of numbers under a header line that names the columns."""
+def read(path, columns=COLUMNS, unmeasured=UNMEASURED):
+    """Rows of numbers under a header line that names the columns. A value at
+    or beyond unmeasured is a failed measurement, unless it is None."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: missing")
@@ -63,7 +64,9 @@ def read(path, columns=COLUMNS):
             values = [float(word) for word in words]
         except ValueError:
             raise RecordError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) and abs(value) < UNMEASURED for value in values):
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: not a finite number")
+        if unmeasured is not None and not all(abs(value) < unmeasured for value in values):
             raise RecordError(f"{path}:{number}: a measurement failed")
         rows.append(dict(zip(columns, values)))
     if not rows:
