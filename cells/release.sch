@@ -168,7 +168,7 @@ C {lab_pin.sym} 620 -170 0 0 {name=l111 lab=NR}
 C {lab_pin.sym} 580 -140 0 0 {name=l112 lab=BLN}
 C {lab_pin.sym} 620 -110 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 620 -140 0 0 {name=l114 lab=VSS}
-T {ARM, two inverters after REL, so the register has settled before the selects are enabled} -100 -60 0 0 0.2 0.2 {}
+T {ARM, two inverters after REL. The logic does not use it: its select register is cleared in PHI1 instead} -100 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 20 0 0 {name=MA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 50 0 0 {name=l115 lab=RA}
 C {lab_pin.sym} -20 20 0 0 {name=l116 lab=REL}

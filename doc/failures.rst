@@ -309,3 +309,30 @@ current design are in the README, from the sign-off run.
      - Near a level the decision takes 0.37 to 0.44 ns at typical whether the overdrive is 10, 1 or 0.1
        mV, because the latch also works against the bit it held from the previous conversion.
      - The model takes one measured decision time for inputs within 10 mV of a level.
+   * - The logic missed its timing in the OpenROAD flow at the kit's slow library (1.08 V, 125 C):
+       worst slack −0.509 ns, release to select 1.22 ns against the 0.75 ns that the 0.8 ns logic
+       budget leaves after the release (``make flow``).
+     - The REL clock tree (0.32 ns), clock-to-Q (0.32 ns) and the decode with the select gate
+       (0.58 ns) all sat after the release. The 0.55 ns of the plan counted no register or tree.
+     - The code is decoded ahead of one register that captures the selects and D + 2 on REL, and the
+       flow builds the REL tree from delay gates so that the decode has settled when it arrives:
+       −0.298 ns, release to select 1.01 ns. Not met. At the slow library any edge register on REL
+       takes decode, setup and clock-to-Q, more than the 0.71 ns left after the release, and the row
+       is listed on ``signoff/pending``.
+   * - The previous conversion's DAC select was up for about 0.4 ns after each release (flow timing:
+       ARM reached the selects in 0.73 ns, the new code in 1.22 ns). The co-simulation did not show it,
+       because d_cosim drops a pulse shorter than its delay.
+     - ARM enabled selects that were decoded after the code register, while that register was still
+       changing.
+     - The selects come from a register that PHI1 clears, so each one can only rise from 0 to the
+       code captured on this release. ARM is no longer used by the logic.
+   * - A residue run stopped with ``time reversal in Icarus Shim VPI`` when each bridge carried one
+       whole path (REL 1.12 ns, ARM 0.63 ns, d_cosim 50 ps).
+     - d_cosim inputs arrived while the DAC switched, where ngspice steps back in time and Icarus
+       cannot.
+     - The input bridges carry only the paths into the register and d_cosim carries the rest of each
+       path.
+   * - The flow's clock-tree nets lost their parasitics (62 STA-1648 and STA-1650 warnings).
+     - OpenROAD's SPEF reader drops net names with brackets inside them, such as the tree's nets named
+       after ``din[4]``.
+     - ``flow/run.py`` renames them before extraction.

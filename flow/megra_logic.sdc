@@ -25,12 +25,10 @@ set logic_budget 0.8
 # D[2:0] valid 2 ns after PHI1 falls
 set code_valid [expr {$phi1_high + 2.0}]
 
-# clocks: PHI1 for the fast-start count, REL for the code register, ARM for the
-# select enable. ARM is two inverters after REL in the release cell and gets the
-# same edge, so the selects get no more time from ARM than from REL.
+# clocks: PHI1 for the fast-start count and the select clear, REL for the code
+# register. ARM (din[5]) drives nothing in the logic.
 create_clock -name phi1 -period $clk_period -waveform [list 0 $phi1_high] [get_ports {din[7]}]
 create_clock -name rel -period $clk_period -waveform [list $release_edge [expr {$release_edge + 10.0}]] [get_ports {din[4]}]
-create_clock -name arm -period $clk_period -waveform [list $release_edge [expr {$release_edge + 10.0}]] [get_ports {din[5]}]
 
 # The comparator bits come from the same decision as REL, so they are timed into
 # the edge that they precede. They next change at the following PHI1D at the earliest.

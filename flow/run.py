@@ -49,7 +49,7 @@ set selects [get_ports {dout[0] dout[1] dout[2] dout[3] dout[4] dout[5]}]
 set paths $::env(REPORTS_DIR)/6_bridge_paths.rpt
 report_checks -corner slow -from [get_ports {din[0] din[1] din[2] din[3]}] > $paths
 report_checks -corner slow -from [get_clocks rel] -to $selects >> $paths
-report_checks -corner slow -from [get_clocks arm] -to $selects >> $paths
+report_checks -corner slow -from [get_clocks rel] -to [get_ports {dout[6] dout[7] dout[8]}] >> $paths
 report_checks -corner slow -from [get_clocks phi1] -to [get_ports {dout[9]}] >> $paths
 """
 

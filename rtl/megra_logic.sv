@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 
-// Sub-ADC decode and MDAC switch control. The release cell fires RELEASE when
-// every comparator is done or when the bound replica fires, whichever is first,
-// and one register captures the bubble-corrected code on that edge. The DAC
-// selects and the output code D + 2 both come from that register, so they always
-// agree. The selects are armed by ARM, a later copy of RELEASE, so the register
-// has settled before any driver sees it, and they are cleared while PHI1 is high.
+// Sub-ADC decode and MDAC switch control. The comparator code is bubble-corrected
+// and decoded into the six DAC selects and D + 2 ahead of one register, which
+// captures both on the rising edge of RELEASE (every comparator done, or the bound
+// replica). The select half of the register is cleared while PHI1 is high, so a
+// select can only rise from 0 to the code captured on this release, never show the
+// previous one. The D half is not cleared and holds to the next release.
 module megra_logic (
   input  logic [7:0] din,
   output logic [9:0] dout
@@ -13,13 +13,12 @@ module megra_logic (
 
   logic [3:0] level;
   logic       release_edge;
-  logic       arm;
   logic       enable;
   logic       phi1;
 
+  // din[5] carries ARM from the release cell and is not used
   assign level        = din[3:0];
   assign release_edge = din[4];
-  assign arm          = din[5];
   assign enable       = din[6];
   assign phi1         = din[7];
 
@@ -35,43 +34,42 @@ module megra_logic (
   assign code[2] = majority(level[1], level[2], level[3]);
   assign code[3] = majority(level[2], level[3], 1'b0);
 
-  // code register, reset to D = 0
-  logic [3:0] held;
+  // DAC selects, half A from code 0 and 2, half B from code 1 and 3
+  logic [5:0] choice;
 
-  always_ff @(posedge release_edge or negedge enable) begin
-    if (!enable)
-      held <= 4'b0011;
-    else
-      held <= code;
-  end
+  assign choice[0] =  code[0] &  code[2];
+  assign choice[1] =  code[0] ^  code[2];
+  assign choice[2] = ~code[0] & ~code[2];
+  assign choice[3] =  code[1] &  code[3];
+  assign choice[4] =  code[1] ^  code[3];
+  assign choice[5] = ~code[1] & ~code[3];
 
-  // select enable, cleared while PHI1 is high
-  logic clear;
-  logic armed;
+  // output code D + 2, the ones count
+  logic [2:0] count_of_ones;
+
+  assign count_of_ones = {2'b00, code[0]} + {2'b00, code[1]} + {2'b00, code[2]} + {2'b00, code[3]};
+
+  // Code register, one edge for the selects and D. Only the selects are cleared
+  // in PHI1, which keeps the previous conversion's select off until the release.
+  logic       clear;
+  logic [5:0] select;
+  logic [2:0] result;
 
   assign clear = phi1 | ~enable;
 
-  always_ff @(posedge arm or posedge clear) begin
+  always_ff @(posedge release_edge or posedge clear) begin
     if (clear)
-      armed <= 1'b0;
+      select <= 6'b0;
     else
-      armed <= 1'b1;
+      select <= choice;
   end
 
-  // DAC selects, half A from code 0 and 2, half B from code 1 and 3
-  logic [5:0] select;
-
-  assign select[0] = armed &  held[0] &  held[2];
-  assign select[1] = armed & (held[0] ^  held[2]);
-  assign select[2] = armed & ~held[0] & ~held[2];
-  assign select[3] = armed &  held[1] &  held[3];
-  assign select[4] = armed & (held[1] ^  held[3]);
-  assign select[5] = armed & ~held[1] & ~held[3];
-
-  // output code D + 2
-  logic [2:0] result;
-
-  assign result = {2'b00, held[0]} + {2'b00, held[1]} + {2'b00, held[2]} + {2'b00, held[3]};
+  always_ff @(posedge release_edge or negedge enable) begin
+    if (!enable)
+      result <= 3'd2;
+    else
+      result <= count_of_ones;
+  end
 
   // CMFB fast start, held for two PHI1 rising edges after enable. The count
   // starts at the first PHI1 falling edge after enable, so a rising edge that

@@ -5,30 +5,28 @@
 * A 0 -> X -> 1 input would clock the fast-start counter twice.
 *
 * Delays from the routed logic at the slow corner (make flow, 6_bridge_paths.rpt):
-*   din[3] to the D pin of held[2], code bit to register       0.29 ns
-*   rel to the clock pin of held[0], release to register       0.32 ns
-*   rel to dout[1], release to the zero select of half A       1.22 ns
-*   phi1 to dout[9], PHI1 to FAST                              1.01 ns
+*   din[0] to the D pin of select[5], code bit to register     0.45 ns
+*   rel to the clock pin of select[4], release to register     0.55 ns
+*   rel to dout[4], release to the zero select of half B       1.01 ns
+*   phi1 to dout[9], PHI1 to FAST                              1.27 ns
 * The code bits and REL enter with their own path to the register, and d_cosim
-* carries the rest of the release path, 1.22 - 0.32 - 0.05 ns, where the last 50 ps
-* are the output ramp up to mid-supply. PHI1 and EN get 1.01 ns less the same
-* 0.9 ns.
+* carries the rest of the release path, 1.01 - 0.55 - 0.05 ns, where the last 50 ps
+* are the output ramp up to mid-supply. PHI1 and EN get 1.27 ns less the same
+* 0.46 ns.
 *
-* ARM shares the REL bridge. In the routed logic ARM reaches the selects in 0.73 ns,
-* before the code register's outputs have passed the decode, so for about 0.4 ns the
-* old code's select is up. That pulse is left out here: d_cosim drops a change that
-* comes inside its delay, and would keep the old select up.
+* ARM is bridged but drives nothing in the logic. The select register is cleared in
+* PHI1, so no select pulse of the previous code exists to be dropped here.
 abridge_code [A0 A1 A2 A3] [l_a0 l_a1 l_a2 l_a3] bridge_code
-.model bridge_code adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=290p fall_delay=290p
+.model bridge_code adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=450p fall_delay=450p
 abridge_release [REL ARM] [l_rel l_arm] bridge_release
-.model bridge_release adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=320p fall_delay=320p
+.model bridge_release adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=550p fall_delay=550p
 abridge_clock [EN PHI1] [l_en l_phi1] bridge_clock
-.model bridge_clock adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=110p fall_delay=110p
+.model bridge_clock adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=810p fall_delay=810p
 
 * d_cosim maps each vector most significant bit first. Its delay stays below the
 * shortest output pulse, about 11 ns of select.
 alogic [l_phi1 l_en l_arm l_rel l_a3 l_a2 l_a1 l_a0] [l_fast l_d2 l_d1 l_d0 l_sbn l_sbz l_sbp l_san l_saz l_sap] logic_model
-.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/megra_logic.vvp"] delay=850p
+.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/megra_logic.vvp"] delay=410p
 
 abridge_out [l_sap l_saz l_san l_sbp l_sbz l_sbn l_d0 l_d1 l_d2 l_fast] [SAP SAZ SAN SBP SBZ SBN D0 D1 D2 FAST] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p

@@ -102,18 +102,18 @@ module megra_logic_test;
   endtask
 
   // Monitors, on every output change. The selects must be cleared while PHI1 is
-  // high, never rise before ARM in this conversion, stay one-hot in each half and
-  // give the level that D[2:0] reports.
-  logic arm_seen = 1'b0;
-  always @(posedge arm) arm_seen = 1'b1;
-  always @(posedge phi1) arm_seen = 1'b0;
-  always @(negedge enable) arm_seen = 1'b0;
+  // high, never rise before the release in this conversion, stay one-hot in each
+  // half and give the level that D[2:0] reports.
+  logic release_seen = 1'b0;
+  always @(posedge release_edge) release_seen = 1'b1;
+  always @(posedge phi1) release_seen = 1'b0;
+  always @(negedge enable) release_seen = 1'b0;
 
   always @(dout) begin
     #0;
     if (dout[5:0] != 6'b0) begin
       expect_true(!phi1, "select up while PHI1 is high");
-      expect_true(arm_seen, "select up before ARM");
+      expect_true(release_seen, "select up before the release");
       expect_true(half_level(dout[2:0]) != 9 && half_level(dout[5:3]) != 9, "selects of a half not one-hot");
       expect_equal(half_level(dout[2:0]) + half_level(dout[5:3]), int'(dout[8:6]) - 2, "DAC level against D");
     end
@@ -164,11 +164,11 @@ module megra_logic_test;
       bound = 1'b1;
     end
 
-    // between the release and ARM
+    // between the release and ARM, which the logic does not wait for
     #0.1;
     expect_equal(release_edge, 1, {name, ": released"});
-    expect_equal(dout[5:0], 0, {name, ": selects wait for ARM"});
     reference(seen);
+    expect_equal(dout[5:0], {want_b, want_a}, {name, ": selects on the release, code ", bits(seen)});
     expect_equal(int'(dout[8:6]) - 2, want_d, {name, ": D on the release, code ", bits(seen)});
 
     #0.2;
