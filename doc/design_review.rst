@@ -295,3 +295,51 @@ found in the fixes when they were read once more.
        the end-of-PHI1 error no longer depends on how well a replica predicts CMC.
      - cm_settle prints the settled CM error and CMC - VCTRL at every corner;
        ota_ac prints CMC and VCTRL at its operating point.
+
+Timing of the routed logic
+--------------------------
+
+The logic was taken through the kit's OpenROAD flow at its slow and fast
+libraries, and the routed timing was read path by path against the timing budget.
+Two cases came out, and both changed the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Every conversion at the slow library. ARM reached the selects in 0.73 ns
+       after the release, and the code register's new value in 1.22 ns, so the
+       previous conversion's select was up for about 0.4 ns and a DAC switch
+       closed on the old code. d_cosim drops a pulse shorter than its delay, so no
+       co-simulation showed it.
+     - corrupts the conversion
+     - The code is decoded ahead of one register that captures the six selects
+       and D + 2 on the release. PHI1 clears the select half, so a select can only
+       rise from 0 to the code of this release. ARM is no longer used.
+     - ``make flow`` (release to select is one timed path); the logic bench's
+       checks that no select is up before the release.
+   * - T2
+     - Release to select at the slow library: 1.22 ns against the 0.75 ns that
+       the 0.8 ns logic budget leaves after the release. The clock tree,
+       clock-to-Q and the decode all sat after the release.
+     - degrades settling; blocks flow_slack
+     - Decode ahead of the register (T1), and a clock tree of delay gates, so the
+       decode has settled when the release reaches the register: 1.01 ns. At the
+       slow library decode, setup and clock-to-Q of any edge register on the
+       release exceed the budget, so flow_slack stays open.
+     - flow_slack; the residue bench at both slow corners with the flow's bridge
+       delays.
+   * - T3
+     - A comparator that resolves inside the register's setup and hold window,
+       which only a decision at the bound can cause. The selects and D + 2 sit in
+       separate flip-flops, so for that conversion they could disagree, where the
+       earlier logic derived both from four flip-flops.
+     - degrades a rare conversion
+     - None yet. Listed as ``select_window`` on ``signoff/pending``.
+     - no run has shown it

@@ -4,7 +4,7 @@ MEGRA is a fully differential (1+1)-bit residue stage on IHP SG13G2, built as th
 
 Everything runs from 1.08 to 1.32 V over −40 to 85 C, on sg13_lv devices, cap_cmim and rppd.
 
-The comparators latch on PHI1D, 150 ps after the sample is frozen. The DAC then waits for all four of them to report a decision, or for a bound, whichever comes first. The bound comes from a fifth comparator of the same cell, fed about 23 mV of overdrive, so it tracks process, supply and temperature and sits just after the slowest ordinary decision. One register clocked by that release holds the corrected code for both the DAC selects and D[2:0], so a comparator balanced on its trip point can delay the DAC but never leave it open or disagree with the output code.
+The comparators latch on PHI1D, 150 ps after the sample is frozen. The DAC then waits for all four of them to report a decision, or for a bound, whichever comes first. The bound comes from a fifth comparator of the same cell, fed about 23 mV of overdrive, so it tracks process, supply and temperature and sits just after the slowest ordinary decision. The code is bubble-corrected and decoded ahead of one register, which captures the six DAC selects and D[2:0] on that release. PHI1 clears the selects, so a select can only rise to the code of this conversion, and a comparator balanced on its trip point can delay the DAC but never leave it open.
 
 ## Block diagram
 
