@@ -37,53 +37,34 @@ The comparators latch on PHI1D, 150 ps after the sample is frozen. The DAC then 
 
 ## Results
 
-The figures below come from one sign-off run of commit aad4f5a, made by `.ci/run` in a clean clone with nothing beside it (`signoff run signoff/megra.toml`, which ended `SIGNOFF OPEN`; `signoff/ota_core.toml` ended `SIGNOFF PASS`). The OTA core (ota, cmfb, bias) is drawn, and every whole-stage bench simulates its extracted netlists (capacitance only, each device's fingers merged into one instance); the comparators, ladder, release cell and MDAC are still schematic. The view column gives the netlist of each row as signoff reports it. For this configuration signoff writes "schematic" on every whole-stage row, though its run folders hold the extracted netlists of the three drawn cells (`netlists/ota.spice`, `cmfb.spice`, `bias.spice`); "configured" rows (ota_ac, startup) also simulate the extracted core. The table is printed by `make results` from that run's `spec/values.csv`. Rows that are missed stand in `signoff/pending` with their reasons.
+The figures below come from one sign-off run of commit 4ad2df1, made by `.ci/run` in a clean clone with no shared folder beside it and an empty HOME (`signoff run signoff/megra.toml`, which ended `SIGNOFF OPEN`; `signoff/ota_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and its loop row met). The OTA core (ota, cmfb, bias) is drawn, and every whole-stage bench simulates its extracted netlists (capacitance only, each device's fingers merged into one instance); the comparators, ladder, release cell and MDAC are still schematic. The view column gives the netlist of each row as signoff reports it: it writes "schematic" on every whole-stage row because of the schematic cells, while the run folders hold the extracted netlists of the three drawn cells; "configured" rows (ota_ac, startup) simulate the extracted core alone. The model and pipeline rows compare the stage model with the transistors of the same corner, and the pipeline rows are model figures. The table is printed by `make results` from that run's `spec/values.csv`. An earlier clean-clone run of commit fb2230f, whose only differences were the order of the benches and the pending list, gave the same figures.
 
 | row | limit | unit | view | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|---|---|---|
 | function_typical | ≤ 0 | conversions | schematic | 0 |  |  |  |
 | function | ≤ 0 | conversions | schematic | 0 | 0 | 0 | 0 |
-| residue_error | ≤ 2 | mV | schematic | 0.517 | 0.61 | 1.02 | 0.466 |
+| residue_error | ≤ 2 | mV | schematic | 0.516 | 0.616 | 1.228 | 0.571 |
 | overrange_codes | ≤ 0 | conversions | schematic | 0 | 0 | 0 | 0 |
-| overrange_residue | ≤ 1.05 | Vref | schematic | 0.9999 | 0.9995 | 0.9995 | 0.9994 |
+| overrange_residue | ≤ 1.05 | Vref | schematic | 1 | 0.9995 | 0.9991 | 0.9991 |
 | ota_gain | ≥ 62 | dB | configured | 72.15 | 69.95 | 74.23 | 73.91 |
 | ota_phase_margin | ≥ 55 | deg | configured | 68.65 | 71.3 | 70.8 | 65.75 |
 | cm_phase_margin | ≥ 55 | deg | configured | 73.71 | 69.89 | 65.62 | 75.08 |
-| supply_tone | ≤ 0.5 | mV | schematic | 0.1056 (worst of 5) |  |  |  |
+| supply_tone | ≤ 0.5 | mV | schematic | 0.1055 (worst of 5) |  |  |  |
 | cm_settle | ≤ 200 | ns | schematic | 124.4 | 186.8 | 174.4 | 124.4 |
 | startup | ≥ 95 and ≤ 105 | % | configured | 100 | 100 | 100 | 100 |
 | noise | ≤ 250 | uV rms | schematic | 263.5 | 274.4 | 228.8 | 252.4 |
 | power | ≤ 5 | mW | schematic | 4.054 |  |  |  |
-| model_agreement | ≤ 0.5 | mV |  |  |  |  |  |
-| logic_bench | ≤ 0 | checks |  |  |  |  |  |
-| logic_reset | ≤ 0 | outputs |  |  |  |  |  |
-| flow_slack | ≥ 0 | ns |  |  |  |  |  |
-| flow_violations | ≤ 0 | violations |  |  |  |  |  |
-| pipeline_dnl | ≤ 0.5 | LSB |  |  |  |  |  |
-| pipeline_sndr | ≥ 62 | dB |  |  |  |  |  |
+| model_agreement | ≤ 0.5 | mV | schematic | 0.2624 | 0.2402 | 1.14 | 0.1569 |
+| logic_bench | ≤ 0 | checks | configured | 0 |  |  |  |
+| logic_reset | ≤ 0 | outputs | configured | 0 |  |  |  |
+| flow_slack | ≥ 0 | ns | configured | -0.2976 |  |  |  |
+| flow_violations | ≤ 0 | violations | configured | 0 |  |  |  |
+| pipeline_dnl | ≤ 0.5 | LSB | schematic | 0.1875 | 0.2656 | 0.1875 | 0.1719 |
+| pipeline_sndr | ≥ 62 | dB | schematic | 72.67 | 72.58 | 72.89 | 72.77 |
 
-Every transistor row is met at every corner except noise, which misses 250 uV at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C. At slow_1p08V_85C the sampled term alone is about 206 uV, and three recorded attempts on the OTA and the MDAC's amplify-phase switches left the amplify phase at about 172 uV against the 142 uV it would need (`doc/recorded.rst`, noise attempts). The sinks of the OTA's first stage were then widened from 0.23 to 0.35 of the tail's current, so that a full-scale step no longer cuts a folding cascode off at slow_1p08V_m40C; that took the residue error there from 2.74 to 1.02 mV and added about 6 uV of noise (`doc/recorded.rst`, drawn OTA core). The noise row stays in `signoff/pending` with its best figures. The model, logic and flow rows are not built yet.
+Three rows miss, and each stands in `signoff/pending` with its analysis. The noise estimate misses 250 uV at three corners (at slow_1p08V_85C the sampled term alone is 205.5 uV). The model misses the transistors by 1.14 mV at slow_1p08V_m40C, at the ±0.6 V inputs, where a full-scale step throws the OTA's first stage out of its linear range; its other points there and every point of the other corners are within 0.30 mV. The routed logic misses its 0.8 ns budget by 0.298 ns at the kit's slow library (1.08 V, 125 C). The datasheet, `doc/datasheet.rst`, gives the secondary figures of the same run, power by supply, the plots, the crossing and mismatch runs and the planted faults.
 
-More figures from the same run (extracted core), printed by the benches:
-
-| figure | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
-|---|---|---|---|---|
-| loop unity-gain frequency at the measured feedback factor (MHz) | 189 | 150 | 146 | 240 |
-| CM loop unity-gain frequency (MHz) | 62 | 45 | 45 | 81 |
-| amplify-phase noise, input-referred (uV rms) | 172 | 182 | 158 | 168 |
-| sampled noise, input-referred (uV rms) | 200 | 206 | 166 | 188 |
-| Cs / Cf / Cp per side, measured (fF) | 400 / 200 / 168 | 439 / 220 / 165 | 439 / 220 / 166 | 360 / 180 / 175 |
-| feedback factor in PHI2, measured | 0.262 | 0.268 | 0.268 | 0.253 |
-| settled output CM error, end of PHI1 / PHI2 (mV) | 8.4 / 11.2 | 5.6 / 21.2 | -2.4 / 3.8 | 10.8 / -1.3 |
-| output CM drift over the residue run (mV) | 19.9 | 35.3 | 32.1 | 17.6 |
-| comparator decision at an input on a level (ns) | 0.45 | 0.78 | 0.87 | 0.29 |
-| first DAC select after PHI2 rises (ns) | 0.93 | 1.43 | 1.53 | 0.67 |
-| charge taken by one load in PHI2, largest (fC) | 184 | 206 | 183 | 162 |
-| v(VREFP) - v(VREFN) at the end of PHI2 (mV) | 399.94 | 399.95 | 399.95 | 399.94 |
-
-At typical the stage draws 3.54 mW from VDDA, 0.51 mW from VDDD and 2 uW from the reference pins.
-
-The noise row is an estimate, because ngspice has no periodic noise analysis. It adds `.noise` of the amplify phase to the sampled term 2kT(Cs + Cf + Cp)/Cs^2, where the noise deck measures Cs, Cf and the summing-node capacitance Cp at its own corner with antiphase currents into both summing nodes. The leakage of the open top-plate switches is integrated only above 2 MHz, because PHI1 resets that node every 25 ns, while every other device, the OTA's 1/f noise included, counts from 1 kHz. The bench loads the outputs with a plain 400 fF per side, so OTA noise above the next stage's sampling bandwidth is counted too.
+The noise row is an estimate, because ngspice has no periodic noise analysis. It adds `.noise` of the amplify phase to the sampled term 2kT(Cs + Cf + Cp)/Cs^2, where the noise deck measures Cs, Cf and the summing-node capacitance Cp at its own corner with antiphase currents into both summing nodes. The leakage of the open top-plate switches is integrated only above 2 MHz, because PHI1 resets that node every 25 ns, while every other device, the OTA's 1/f noise included, counts from 1 kHz.
 
 ![Output code and residue against the input, ramp bench at typ_1p20V_27C](doc/ramp.png)
 
@@ -91,48 +72,54 @@ The plot shows the ramp bench of the same run at typ_1p20V_27C (extracted OTA co
 
 ### CPU time
 
-Every deck prints the CPU time of its ngspice run, and `make ci-time` lists them from the last sign-off run. For the run above:
+Every deck prints the CPU time of its ngspice run, and every command bench its own and its children's, and `make ci-time` lists them from the last sign-off run. For the run above:
 
 | bench | run | CPU s |
 |---|---|---|
-| cm_settle | fast_1p32V_m40C | 134.0 |
-| cm_settle | slow_1p08V_85C | 120.1 |
-| cm_settle | slow_1p08V_m40C | 134.5 |
-| cm_settle | typ_1p20V_27C | 131.7 |
-| noise | fast_1p32V_m40C | 45.1 |
-| noise | slow_1p08V_85C | 40.4 |
-| noise | slow_1p08V_m40C | 53.1 |
-| noise | typ_1p20V_27C | 48.6 |
-| ota_ac | fast_1p32V_m40C | 22.6 |
-| ota_ac | slow_1p08V_85C | 18.0 |
-| ota_ac | slow_1p08V_m40C | 24.1 |
-| ota_ac | typ_1p20V_27C | 18.8 |
-| overrange | fast_1p32V_m40C | 316.4 |
-| overrange | slow_1p08V_85C | 262.2 |
-| overrange | slow_1p08V_m40C | 288.7 |
-| overrange | typ_1p20V_27C | 271.8 |
-| power | typ_1p20V_27C | 170.7 |
-| ramp | fast_1p32V_m40C | 375.3 |
-| ramp | slow_1p08V_85C | 340.3 |
-| ramp | slow_1p08V_m40C | 367.8 |
-| ramp | typ_1p20V_27C | 351.8 |
-| residue | fast_1p32V_m40C | 400.1 |
-| residue | slow_1p08V_85C | 356.5 |
-| residue | slow_1p08V_m40C | 398.7 |
-| residue | typ_1p20V_27C | 382.2 |
-| startup | fast_1p32V_m40C | 20.8 |
-| startup | slow_1p08V_85C | 21.4 |
-| startup | slow_1p08V_m40C | 20.0 |
-| startup | typ_1p20V_27C | 19.5 |
-| supply_tone | typ_1p20V_27C_sample_1 | 871.2 |
-| supply_tone | typ_1p20V_27C_sample_2 | 877.8 |
-| supply_tone | typ_1p20V_27C_sample_3 | 870.7 |
-| supply_tone | typ_1p20V_27C_sample_4 | 865.3 |
-| supply_tone | typ_1p20V_27C_sample_5 | 868.0 |
+| cm_settle | fast_1p32V_m40C | 197.4 |
+| cm_settle | slow_1p08V_85C | 155.7 |
+| cm_settle | slow_1p08V_m40C | 162.9 |
+| cm_settle | typ_1p20V_27C | 164.4 |
+| flow | typ_1p20V_27C | 73.1 |
+| logic | typ_1p20V_27C | 0.2 |
+| model | fast_1p32V_m40C | 846.0 |
+| model | slow_1p08V_85C | 887.3 |
+| model | slow_1p08V_m40C | 880.5 |
+| model | typ_1p20V_27C | 915.5 |
+| noise | fast_1p32V_m40C | 53.6 |
+| noise | slow_1p08V_85C | 40.5 |
+| noise | slow_1p08V_m40C | 66.9 |
+| noise | typ_1p20V_27C | 50.1 |
+| ota_ac | fast_1p32V_m40C | 28.5 |
+| ota_ac | slow_1p08V_85C | 26.4 |
+| ota_ac | slow_1p08V_m40C | 28.5 |
+| ota_ac | typ_1p20V_27C | 29.4 |
+| overrange | fast_1p32V_m40C | 435.3 |
+| overrange | slow_1p08V_85C | 376.4 |
+| overrange | slow_1p08V_m40C | 390.3 |
+| overrange | typ_1p20V_27C | 412.5 |
+| power | typ_1p20V_27C | 244.6 |
+| ramp | fast_1p32V_m40C | 486.8 |
+| ramp | slow_1p08V_85C | 416.0 |
+| ramp | slow_1p08V_m40C | 461.7 |
+| ramp | typ_1p20V_27C | 453.6 |
+| residue | fast_1p32V_m40C | 543.0 |
+| residue | slow_1p08V_85C | 465.2 |
+| residue | slow_1p08V_m40C | 503.1 |
+| residue | typ_1p20V_27C | 466.7 |
+| startup | fast_1p32V_m40C | 21.8 |
+| startup | slow_1p08V_85C | 24.9 |
+| startup | slow_1p08V_m40C | 21.0 |
+| startup | typ_1p20V_27C | 34.6 |
+| supply_tone | typ_1p20V_27C_sample_1 | 1239.1 |
+| supply_tone | typ_1p20V_27C_sample_2 | 1242.0 |
+| supply_tone | typ_1p20V_27C_sample_3 | 1234.7 |
+| supply_tone | typ_1p20V_27C_sample_4 | 1256.1 |
+| supply_tone | typ_1p20V_27C_sample_5 | 1199.6 |
 
-34 runs, 9508 s in all, at least 19.8 min on 8 cores
+40 runs, 16536 s in all, at least 34.4 min on 8 cores
 
-signoff runs eight decks at a time, and the five supply_tone samples are the longest runs. The clean-clone `.ci/run` took 25 min 56 s of wall time on 8 cores, 1486 s of it in the spec check of `signoff/megra.toml`.
+signoff runs eight benches at a time. The clean-clone `.ci/run` took 45 min 54 s of wall time on 8 cores, more than the 30 minutes that CI aims at: the model bench adds about 3,300 CPU seconds, and on this machine the benches that the earlier revision ran in 9,508 CPU seconds took about 12,600.
 
 ### Recorded runs
 
