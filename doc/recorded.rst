@@ -1564,6 +1564,11 @@ bridge delays that the logic flow gives at the kit's slow library. The first cut
 of the bench, with records from 200 ns after EN and without the kick's
 remainder, missed by 1.38 mV there (0.35 mV at typical).
 
+With the logic of commit fb2230f, whose DAC closes about 0.35 ns earlier at the
+slow corners, the clean-clone sign-off runs of commits fb2230f and 4ad2df1 gave
+0.26, 0.24, 1.14 and 0.16 mV (typical, slow hot, slow cold, fast), still missed
+at slow_1p08V_m40C at the ±0.6 V inputs.
+
 Planted model fault
 ~~~~~~~~~~~~~~~~~~~
 
