@@ -69,7 +69,8 @@ mdac-sample: all
 	  signoff sim $(RECORDED) mdac_sample --corner $$corner || exit 1; done
 
 stretched: all
-	signoff sim $(RECORDED) residue_stretched --corner slow_1p08V_85C
+	for corner in slow_1p08V_85C slow_1p08V_m40C; do \
+	  signoff sim $(RECORDED) residue_stretched --corner $$corner --out build/signoff/stretched_$$corner || exit 1; done
 
 # input bisected onto the +0.3 V comparator's trip point after -0.6 V conversions
 trip: all

@@ -11,16 +11,13 @@
 module megra_model;
 
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam int  COUNT = 25;
 
-  // parameters, in the order of the file's names
-  string name [COUNT] = '{"temp_k", "vref", "cs_a", "cs_b", "cf", "cp_sample", "beta",
-                          "gain_dc", "gain_full", "swing", "crossing_hz", "margin_deg", "slew",
-                          "dac_s", "decide_s", "level_s", "bound_s",
-                          "phase2_s", "kick_share", "offset_v",
-                          "dac_error_m2", "dac_error_m1", "dac_error_p1", "dac_error_p2", "kick_residue_v"};
-  // indices of the parameters in value[]
-  typedef enum int {TEMP_K, VREF, CS_A, CS_B, CF, CP_SAMPLE, BETA, GAIN_DC, GAIN_FULL, SWING, CROSSING_HZ, MARGIN_DEG, SLEW, DAC_S, DECIDE_S, LEVEL_S, BOUND_S, PHASE2_S, KICK_SHARE, OFFSET_V, DAC_ERROR_M2, DAC_ERROR_M1, DAC_ERROR_P1, DAC_ERROR_P2, KICK_RESIDUE_V} index_t;
+  // parameters, named in the file by the lower-case index names
+  typedef enum int {TEMP_K, VREF, CS_A, CS_B, CF, CP_SAMPLE, BETA, GAIN_DC, GAIN_FULL, SWING, CROSSING_HZ,
+                    MARGIN_DEG, SLEW, DAC_S, DECIDE_S, LEVEL_S, BOUND_S, PHASE2_S, KICK_SHARE, OFFSET_V,
+                    DAC_ERROR_M2, DAC_ERROR_M1, DAC_ERROR_P1, DAC_ERROR_P2, KICK_RESIDUE_V} index_t;
+  localparam int COUNT = KICK_RESIDUE_V + 1;
+
   real value [COUNT];
   bit  given [COUNT];
 
@@ -39,6 +36,16 @@ module megra_model;
 
   megra_logic logic_core (.din(din), .dout(dout));
 
+  function automatic string parameter_name(input int k);
+    index_t index;
+    string text;
+    index = index_t'(k);
+    text = index.name();
+    for (int j = 0; j < text.len(); j++)
+      if (text[j] >= "A" && text[j] <= "Z") text[j] = text[j] + 8'd32;
+    return text;
+  endfunction
+
   // parameter file
   task automatic load(input string path);
     integer file, found, k;
@@ -56,7 +63,7 @@ module megra_model;
           trip[key[4] - "0"] = number;
         else begin
           k = 0;
-          while (k < COUNT && name[k] != key) k++;
+          while (k < COUNT && parameter_name(k) != key) k++;
           if (k == COUNT) $fatal(1, "megra_model: unknown parameter %s in %s", key, path);
           value[k] = number;
           given[k] = 1'b1;
@@ -66,7 +73,7 @@ module megra_model;
     end
     $fclose(file);
     for (k = 0; k < COUNT; k++)
-      if (!given[k]) $fatal(1, "megra_model: %s has no %s", path, name[k]);
+      if (!given[k]) $fatal(1, "megra_model: %s has no %s", path, parameter_name(k));
     for (k = 0; k < 4; k++)
       if (trip[k] > 1e8) $fatal(1, "megra_model: %s has no trip%0d", path, k);
   endtask

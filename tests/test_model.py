@@ -62,7 +62,7 @@ def step_wave(final, start, slew=3e8, dac=0.75e-9):
 
 
 def amplify_records(offset=-0.17e-3, errors=None, gain_full=3000.0, kick=0.3,
-                    gain_dc=4000.0, beta=0.26, vref=0.4, kick_residue=0.14e-3):
+                    gain_dc=4000.0, beta=0.26, vref=0.4, kick_residue=0.14e-3, clips=(0.82, -0.78)):
     errors = errors or {-2: -0.14e-3, -1: -0.07e-3, 0: 0.0, 1: 0.08e-3, 2: 0.15e-3}
     rows, steps = [], []
     for index, (vin, code, long) in enumerate(run.AMPLIFY_CONVERSIONS):
@@ -78,6 +78,9 @@ def amplify_records(offset=-0.17e-3, errors=None, gain_full=3000.0, kick=0.3,
             steps += [{"k": k, "time": time, "vout": value} for time, value in wave]
             row["vend"] = run.interpolate(wave, run.PHASE2_TIME)
         rows.append(row)
+    for index, ((vin, code, _), vend) in enumerate(zip(run.CLIP_CONVERSIONS, clips)):
+        k = run.WARMUP + len(run.AMPLIFY_CONVERSIONS) + index
+        rows.append({"k": k, "vin": vin, "code": code, "level": 1 - 2 * (k % 2), "vend": vend, "vfinal": vend, "vref": vref})
     return rows, steps
 
 
@@ -93,6 +96,21 @@ def test_amplify_parameters_known_answer():
     assert found["kick_residue_v"] == pytest.approx(0.14e-3, rel=1e-6)
     assert found["slew"] == pytest.approx(3e8, rel=1e-6)
     assert found["vref"] == pytest.approx(0.4)
+    assert found["swing"] == pytest.approx(0.78)
+
+
+def test_amplify_parameters_take_the_smaller_swing_in_either_order():
+    rows, steps = amplify_records(clips=(0.71, -0.93))
+    found = run.amplify_parameters(rows, steps, {"cs": 400e-15, "cf": 200e-15, "beta": 0.26},
+                                   {"gain_dc": 4000.0}, 0.75e-9)
+    assert found["swing"] == pytest.approx(0.71)
+
+
+@pytest.mark.parametrize("clips", [(1.19, -0.8), (0.8, 0.8)])
+def test_amplify_parameters_fail_where_the_output_did_not_clip(clips):
+    rows, steps = amplify_records(clips=clips)
+    with pytest.raises(run.BenchError):
+        run.amplify_parameters(rows, steps, {"cs": 400e-15, "cf": 200e-15, "beta": 0.26}, {"gain_dc": 4000.0}, 0.75e-9)
 
 
 def test_amplify_parameters_need_every_code():

@@ -26,9 +26,6 @@ NEAR_LEVEL = 0.01
 # the output common mode's start-up, so the block and stage runs here start
 # their records 300 ns after EN.
 WARMUP = 12
-# The model clips the residue where the output devices leave saturation,
-# taken as 0.15 V from either rail on each side.
-SWING_HEADROOM = 0.15
 INPUTS = 33
 # pipeline records: 64 hits a code for the DNL, a 65,536-point sine
 PIPELINE_RAMP = 262144
@@ -79,8 +76,7 @@ def simulate(folder, name, body):
     faults = [line.strip() for line in log.splitlines() if ERRORS.search(line) and not line.lstrip().startswith("Warning")]
     if done.returncode != 0 or faults:
         raise BenchError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(faults[:3])}")
-    cpu = re.search(r"cpu_s = (\S+)", log)
-    return log, float(cpu[1]) if cpu else 0.0
+    return log
 
 
 def pwl(points):
@@ -150,6 +146,9 @@ AMPLIFY_CONVERSIONS = [(-0.6, -2, True), (0.6, 2, True), (0.6, 2, True), (-0.6, 
                        (0.0, 0, False), (0.0, 0, False), (0.4, 2, False), (0.4, 2, False),
                        (-0.4, -2, False), (-0.4, -2, False), (0.2, 1, False), (0.2, 1, False),
                        (-0.2, -1, False), (-0.2, -1, False)]
+# Two conversions at the last, asked for 1.2 V of residue with the DAC at zero, so
+# that the output stops where the OTA runs out of swing. The model clips there.
+CLIP_CONVERSIONS = [(0.6, 0, False), (-0.6, 0, False)]
 
 
 def amplify_sources(conversions, dac_at, vddd):
@@ -230,10 +229,11 @@ def amplify_parameters(rows, steps, caps, loop, dac_s):
     def target(row):
         return (cs * row["vin"] - cs / 2 * row["code"] * vref) / cf
 
-    if [int(row["k"]) for row in rows] != list(range(WARMUP, WARMUP + len(AMPLIFY_CONVERSIONS))):
+    if [int(row["k"]) for row in rows] != list(range(WARMUP, WARMUP + len(AMPLIFY_CONVERSIONS) + len(CLIP_CONVERSIONS))):
         raise BenchError("amplify.txt: not the conversions of the amplify run")
     stretched = {WARMUP + index for index, (_, _, long) in enumerate(AMPLIFY_CONVERSIONS) if long}
-    settled = [row for row in rows if row["k"] not in stretched]
+    clipped = [row for row in rows if row["k"] >= WARMUP + len(AMPLIFY_CONVERSIONS)]
+    settled = [row for row in rows if row["k"] not in stretched and row not in clipped]
     by_code = {}
     for row in settled:
         by_code.setdefault(int(row["code"]), {})[int(row["level"])] = row["vend"] - closed_loop(target(row), loop["gain_dc"], beta)
@@ -255,6 +255,10 @@ def amplify_parameters(rows, steps, caps, loop, dac_s):
         gains.append(1 / (ratio * beta))
     gain_full = statistics.fmean(gains)
 
+    swing = min(abs(row["vend"]) for row in clipped)
+    if any(abs(row["vend"]) > 0.9 * abs(target(row)) or row["vend"] * target(row) <= 0 for row in clipped):
+        raise BenchError("amplify.txt: a conversion asked for more than the swing did not clip")
+
     kicks, slews = [], []
     for row in long:
         wave = [(step["time"], step["vout"]) for step in steps if step["k"] == row["k"]]
@@ -265,7 +269,8 @@ def amplify_parameters(rows, steps, caps, loop, dac_s):
         slews.append(max(abs(b[1] - a[1]) / (b[0] - a[0]) for a, b in zip(wave, wave[1:]) if a[0] >= dac_s))
     return {"vref": vref, "offset_v": offset, "dac_error_m2": errors[-2], "dac_error_m1": errors[-1],
             "dac_error_p1": errors[1], "dac_error_p2": errors[2], "gain_full": gain_full,
-            "kick_share": statistics.fmean(kicks), "kick_residue_v": kick_residue, "slew": statistics.fmean(slews)}
+            "kick_share": statistics.fmean(kicks), "kick_residue_v": kick_residue, "slew": statistics.fmean(slews),
+            "swing": swing}
 
 
 def interpolate(wave, at):
@@ -304,18 +309,14 @@ def write_parameters(path, values):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    vdda = float(os.environ["SIGNOFF_VDD"])
-    cpu = 0.0
 
     # capacitances, feedback factor and loop at the corner, from the noise deck
-    _, seconds = simulate(folder, "noise", flatten(ROOT / "benches" / "noise.sp"))
-    cpu += seconds
+    simulate(folder, "noise", flatten(ROOT / "benches" / "noise.sp"))
     caps = read_one(folder / "capacitance.txt", ("cs", "cf", "cp", "beta"))
     loop = read_one(folder / "loop.txt", ("gain_dc", "crossing_mhz", "margin_deg"))
 
     # trip points
-    _, seconds = simulate(folder, "trip", flatten(ROOT / "benches" / "model" / "trip.sp"))
-    cpu += seconds
+    simulate(folder, "trip", flatten(ROOT / "benches" / "model" / "trip.sp"))
     trips = [row["trip"] for row in stage.read(folder / "trip.txt", ("level", "trip"))]
     if len(trips) != 4 or trips != sorted(trips):
         raise BenchError(f"trip.txt: levels {trips} are not four rising ones")
@@ -328,23 +329,21 @@ def main():
     body += "\n" + "\n".join([f"vinp inp_source 0 {pwl(wave_p)}", "rinp inp_source vinp 100",
                               f"vinn inn_source 0 {pwl(wave_n)}", "rinn inn_source vinn 100",
                               *path_control(inputs, vddd / 2)]) + "\n"
-    _, seconds = simulate(folder, "path", body)
-    cpu += seconds
+    simulate(folder, "path", body)
     decision = decision_parameters(stage.read(folder / "path.txt", PATH_COLUMNS), trips)
 
     # MDAC and amplifier with the DAC at the measured time
-    conversions = [(0.0, 0, False)] * WARMUP + AMPLIFY_CONVERSIONS
+    conversions = [(0.0, 0, False)] * WARMUP + AMPLIFY_CONVERSIONS + CLIP_CONVERSIONS
     sources, starts = amplify_sources(conversions, decision["dac_s"], vddd)
     body = flatten(ROOT / "benches" / "model" / "amplify.sp").rstrip("\n")
     body += "\n" + "\n".join(sources + amplify_control(conversions, starts, WARMUP)) + "\n"
-    _, seconds = simulate(folder, "amplify", body)
-    cpu += seconds
+    simulate(folder, "amplify", body)
     amplified = amplify_parameters(stage.read(folder / "amplify.txt", AMPLIFY_COLUMNS),
                                    stage.read(folder / "step.txt", STEP_COLUMNS), caps, loop, decision["dac_s"])
 
     parameters = {"temp_k": float(os.environ["SIGNOFF_TEMP"]) + 273.15, "cs_a": caps["cs"] / 2, "cs_b": caps["cs"] / 2,
                   "cf": caps["cf"], "cp_sample": caps["cp"], "beta": caps["beta"], "gain_dc": loop["gain_dc"],
-                  "swing": 2 * (min(vdda - 0.6, 0.6) - SWING_HEADROOM), "crossing_hz": loop["crossing_mhz"] * 1e6,
+                  "crossing_hz": loop["crossing_mhz"] * 1e6,
                   "margin_deg": loop["margin_deg"], "phase2_s": PHASE2_TIME, **decision, **amplified}
     parameters.update({f"trip{k}": trip for k, trip in enumerate(trips)})
     write_parameters(folder / "params.txt", parameters)
@@ -355,8 +354,7 @@ def main():
     deck, count = re.subn(r"(?m)^let warmup = 8$", f"let warmup = {WARMUP}", flatten(ROOT / "benches" / "residue.sp"))
     if count != 1:
         raise BenchError("benches/residue.sp: no warm-up line to lengthen")
-    _, seconds = simulate(folder, "residue", deck)
-    cpu += seconds
+    simulate(folder, "residue", deck)
     records = [record for record in stage.conversions(folder / "conversions.txt")][:INPUTS]
     if len(records) != INPUTS:
         raise BenchError(f"conversions.txt: {len(records)} conversions, not {INPUTS}")
@@ -380,7 +378,6 @@ def main():
     figures = pipeline.run(folder / "params.txt", folder / "pipeline", PIPELINE_RAMP, PIPELINE_SINE, 1)
     print(f"pipeline_dnl_lsb = {figures['pipeline_dnl_lsb']:.6g}")
     print(f"pipeline_sndr_db = {figures['pipeline_sndr_db']:.6g}")
-    print(f"ngspice_cpu_s = {cpu:.1f}")
     mine, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {mine.ru_utime + mine.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
