@@ -1492,7 +1492,15 @@ bench's 33 inputs and compares the residues. The block runs are:
   load and the DAC selects driven at the measured time: four full-scale steps
   with PHI2 stretched by 20 ns, and zero residues at every code with both levels
   of the next stage, for the offset, each DAC level's error, the gain at full
-  swing, the kick, its remainder at the end of PHI2, and the slew rate.
+  swing, the kick, its remainder at the end of PHI2, and the slew rate. Its last
+  two conversions ask for 1.2 V of residue with the DAC at zero, and the smaller
+  of the two ends of PHI2 is the output swing, where the model clips.
+
+The swing used to be taken as 0.15 V from either rail on each side, 0.66 V
+differential at 1.08 V. Measured, it is 0.95 V at slow_1p08V_m40C
+(``signoff sim signoff/megra.toml model`` on commit c134fff, extracted OTA core),
+and model_agreement read 1.14 mV there, as before, because no residue of the
+comparison reaches either figure.
 
 The transistor run and the model compare where both pick the same code. At
 ±0.3 V, where the input sits on a level, the model takes the transistors' D
