@@ -336,3 +336,25 @@ current design are in the README, from the sign-off run.
      - OpenROAD's SPEF reader drops net names with brackets inside them, such as the tree's nets named
        after ``din[4]``.
      - ``flow/run.py`` renames them before extraction.
+   * - Fourth noise attempt, CM control moved into a share of the tail with M3 still on VBP: 275.4 uV
+       at slow_1p08V_85C, no better than the drawn stage.
+     - The CM sources' current moved into the top sources M3.
+     - M3 on a local bias at 0.32 V of overdrive, with N1 lowered by a narrower second stage.
+   * - Fourth noise attempt, PMOS pair 120/0.25 um folding into NMOS sinks: 321.0 uV and a 113 MHz
+       crossing at slow_1p08V_85C.
+     - The kit's PMOS drain noise is 1.5 to 1.9 times its gm, against 0.8 to 0.9 for NMOS, and the
+       pair puts 316 fF on the summing node.
+     - Not taken.
+   * - Cascode current raised to 1.3 times the pair's half current, so that a full-scale step can
+       never turn a cascode off: the noise rose from 275 to 280 uV.
+     - More current in the top sources and sinks.
+     - Partly recovered by the sizes below. The candidate ended 7 uV above the drawn stage.
+   * - The same candidate's gain fell to 67 dB at slow_1p08V_85C.
+     - The lower N1 and the output resistance of the short devices.
+     - M4 and M7 at L = 0.3 um, M8 and MB2 at L = 2 um: 70.1 dB.
+   * - The same candidate's first conversions after EN were 106.8 mV off at slow_1p08V_85C and 273 mV
+       at slow_1p08V_m40C.
+     - Its local M3 and sink bias lines ran at 30 uA with no start-up boost.
+     - Sinks back on VBN and the M3 line at 100 uA: slow_1p08V_85C converts, slow_1p08V_m40C still
+       misses by 8.38 mV on its first conversion and cm_settle reads 211.85 ns at slow_1p08V_85C.
+       The candidate was not taken, and the drawn stage stays.

@@ -176,6 +176,85 @@ floor on the branch currents. More tail current raises the gm of the current
 sources with the pair's, and the second stage with Rz (about 22 %) integrates to
 about kT over the output load, so more gm2 barely moves it.
 
+Fourth attempt: another first stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fourth attempt changed the first stage rather than its sizes, and two
+candidates were compared with the drawn stage at slow_1p08V_85C. Each ran with
+``signoff sim`` on a configuration of the schematic netlists, with the candidate's
+``ota.sch`` and ``bias.sch`` on top of commit 64f3b0d. Neither candidate was kept
+in the repository.
+
+- Candidate A keeps the NMOS pair. CM control moves into a share of the tail
+  (a tail device on its own gate, set from CMC), the top sources M3 run on a local
+  bias at 0.32 V of overdrive, and the cascodes carry 1.3 times the pair's half
+  current, so that the pair can never turn one off.
+- Candidate B is a 120/0.25 um PMOS pair folding into NMOS sinks, which puts the
+  large folding current below the second stage's gate.
+
+.. list-table:: First stages at slow_1p08V_85C, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Drawn stage
+     - A, NMOS pair, CM in the tail
+     - B, PMOS pair
+   * - noise total, sampled, amplify phase (uV)
+     - 275.3, 205.1, 183.6
+     - 282.5, 204.7, 194.6
+     - 321.0, 223.5, 230.5
+   * - Cp, beta
+     - 162.0 fF, 0.269
+     - 159.0 fF, 0.269
+     - 315.8 fF, 0.224
+   * - largest shares of the amplify phase
+     - top sources 27.1 %, pair 20.8 %, second stage 14.5 %, sinks 11.7 %, CM
+       sources 9.2 %
+     - top sources 33.2 %, pair 19.0 %, second stage 18.0 %, sinks 15.3 %
+     - pair 32.4 %, sinks 24.2 %, top sources 24.0 %, second stage 9.9 %
+   * - gm1, pair half current, cascode current
+     - 5.86 mS, 529 uA, 384 uA
+     - 5.81 mS, 518 uA, 660 uA
+     - 4.68 mS, 491 uA, 531 uA
+   * - ota_ac gain, margin, crossing (beta of the circuit)
+     - 69.9 dB, 74.9 deg, 155 MHz
+     - 70.1 dB, 75.3 deg, 159 MHz
+     - 67.8 dB, 73.5 deg, 113 MHz
+   * - offset sigma at the residue, from the kit's threshold figures
+     - 5.57 mV
+     - 5.61 mV
+     - 4.14 mV
+   * - power at typ_1p20V_27C
+     - 4.05 mW (power bench)
+     - about 4.75 mW (supply current of the noise deck's operating point)
+     - about 4.35 mW (the same)
+
+The offset column adds each device's threshold sigma (3.9 mV um/sqrt(WL) for
+sg13_lv_nmos, 2.2 for sg13_lv_pmos) referred to the input by its gm over gm1,
+root-sum-square, times sqrt(2) for the two sides and divided by beta. For A the
+pair gives 1.007 mV a side, M3 0.137 mV and the sinks 0.325 mV, so 1.067 mV a
+side, 1.51 mV at the input and 5.61 mV at the residue.
+
+B loses on noise. Its pair puts twice the gate capacitance on the summing node,
+which raises the sampled term and lowers beta, and in this kit the PMOS drain
+noise measured 1.5 to 1.9 times its gm against 0.8 to 0.9 for the NMOS. A with
+its CM control in the tail and M3 still on VBP read 275.4 uV, no gain, because the
+CM sources' current moved into M3. Raising the cascode current to the 1.3 times
+the pair's half current that a full-scale step needs then cost about 7 uV, so A
+ends above the drawn stage.
+
+A was brought to the four corners on the schematic. It converted at three, with
+0.33 to 0.62 mV of residue error, but its local M3 bias has no start-up boost:
+at slow_1p08V_m40C the first conversion after EN was 8.38 mV off and cm_settle
+gave no figure, and at slow_1p08V_85C cm_settle read 211.85 ns against 200. Its
+noise was 271.3, 282.5, 234.2 and 260.3 uV (typical, slow hot, slow cold, fast).
+The drawn first stage stays. The noise row stands on ``signoff/pending`` with
+its best figures, those of the drawn stage, after four attempts.
+
+The noise deck's own loop, with the real MDAC, crossed about 20 % below ota_ac
+at the circuit's feedback factor in these runs (130 against 155 MHz for the drawn
+stage at slow_1p08V_85C).
+
 Crossings
 ---------
 
