@@ -1,4 +1,6 @@
 import math
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -6,6 +8,7 @@ import noise
 import stage
 
 HOT = 358.15
+CASES = Path(__file__).resolve().parent / "cases" / "netlist"
 FREQUENCIES = [1e3 * 10 ** (index / 4) for index in range(29)]
 
 
@@ -53,11 +56,21 @@ def whole_sweep(vectors):
                for name in ("onoise_n.xamp.xota.xm1p.nsg13_lv_nmos", "onoise_n.xmdac.xm2.nsg13_lv_pmos"))
 
 
+def leaves(case):
+    return {device.path: device for device in stage.devices(stage.read_netlist(CASES / case / "run.sp"))}
+
+
+def copy_netlist(folder, case="schematic"):
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(CASES / case / name, folder / name)
+
+
 @pytest.fixture
 def records(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
     vectors = circuit()
     write_raw(tmp_path, vectors)
+    copy_netlist(tmp_path)
     write_capacitance(tmp_path)
     (tmp_path / "noise.txt").write_text(f"output_rms\n{math.sqrt(whole_sweep(vectors))}\n")
     return tmp_path
@@ -131,7 +144,7 @@ def test_report_moves_with_cp(records):
 
 
 def test_missing_records_fail(records):
-    for name in ("capacitance.txt", "noise.txt", "noise_density.raw"):
+    for name in ("capacitance.txt", "noise.txt", "noise_density.raw", "run.sp", "cells.spice"):
         saved = (records / name).read_text()
         (records / name).unlink()
         with pytest.raises(stage.RecordError):
@@ -183,8 +196,73 @@ def test_only_the_top_plate_switches_get_the_reset_band():
         "frequency": [FREQUENCIES],
         "onoise_spectrum": [[math.sqrt(2) * value for value in falling]],
         "onoise_n.xamp.xota.xm3p.nsg13_lv_pmos": [falling],
-        "onoise_n.xmdac.xm4.nsg13_lv_pmos": [falling],
+        "onoise_n.xmdac.xm2.nsg13_lv_pmos": [falling],
     }
-    powers = noise.group_powers(vectors)
-    assert powers["top_sources"] == pytest.approx(1e-4 * (1e-3 - 1e-10), rel=1e-9)
+    powers = noise.group_powers(vectors, leaves("schematic"))
+    assert powers["folding_sources"] == pytest.approx(1e-4 * (1e-3 - 1e-10), rel=1e-9)
     assert powers["top_plate_leakage"] == pytest.approx(1e-4 * (1 / noise.RESET_START - 1e-10), rel=1e-9)
+
+
+# groups on the extracted core
+
+def extracted_circuit(pair=2e-9, cascode=1e-9, sink=0.5e-9):
+    """White densities on the extracted core's renumbered devices."""
+    parts = {
+        "onoise_n.xamp.xota.x15.nsg13_lv_nmos": pair,
+        "onoise_n.xamp.xota.x3.nsg13_lv_pmos": cascode,
+        "onoise_n.xamp.xota.x36.nsg13_lv_nmos": sink,
+    }
+    vectors = {name: [[value] * len(FREQUENCIES)] for name, value in parts.items()}
+    total = math.sqrt(sum(value**2 for value in parts.values()))
+    vectors["onoise_spectrum"] = [[total] * len(FREQUENCIES)]
+    vectors["frequency"] = [FREQUENCIES]
+    return vectors
+
+
+def test_extracted_split_by_nets():
+    powers = noise.group_powers(extracted_circuit(), leaves("extracted"))
+    band = 1e10 - 1e3
+    assert powers["input_pair"] == pytest.approx(4e-18 * band, rel=1e-9)
+    assert powers["cascodes"] == pytest.approx(1e-18 * band, rel=1e-9)
+    assert powers["first_stage_loads"] == pytest.approx(0.25e-18 * band, rel=1e-9)
+    assert sum(powers.values()) == pytest.approx(5.25e-18 * band, rel=1e-9)
+    swapped = noise.group_powers(extracted_circuit(pair=1e-9, cascode=2e-9), leaves("extracted"))
+    assert swapped["cascodes"] == pytest.approx(4e-18 * band, rel=1e-9)
+    assert swapped["input_pair"] == pytest.approx(1e-18 * band, rel=1e-9)
+
+
+def test_report_shares_on_the_extracted_core(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    vectors = extracted_circuit()
+    write_raw(tmp_path, {name: value[0] for name, value in vectors.items() if name != "frequency"})
+    write_capacitance(tmp_path)
+    copy_netlist(tmp_path, "extracted")
+    output = math.sqrt(5.25e-18 * (1e10 - 1e3))
+    (tmp_path / "noise.txt").write_text(f"output_rms\n{output}\n")
+    figures = dict(noise.report(tmp_path))
+    assert figures["share_input_pair_pct"] == pytest.approx(100 * 4 / 5.25, abs=0.005)
+    assert figures["share_cascodes_pct"] == pytest.approx(100 * 1 / 5.25, abs=0.005)
+    assert figures["share_first_stage_loads_pct"] == pytest.approx(100 * 0.25 / 5.25, abs=0.005)
+    assert sum(value for name, value in figures.items() if name.startswith("share_")) == pytest.approx(100, abs=0.05)
+
+
+def test_noise_of_a_device_outside_the_netlist_fails():
+    vectors = extracted_circuit()
+    vectors["onoise_n.xamp.xota.x999.nsg13_lv_nmos"] = vectors.pop("onoise_n.xamp.xota.x36.nsg13_lv_nmos")
+    with pytest.raises(stage.RecordError):
+        noise.group_powers(vectors, leaves("extracted"))
+
+
+def test_noise_of_a_device_that_fits_no_rule_fails(tmp_path):
+    copy_netlist(tmp_path, "extracted")
+    cells = (tmp_path / "cells.spice").read_text().replace("X36 VSS VBN sp VSS", "X36 VSS VBN other VSS")
+    (tmp_path / "cells.spice").write_text(cells)
+    found = {device.path: device for device in stage.devices(stage.read_netlist(tmp_path / "run.sp"))}
+    with pytest.raises(stage.RecordError, match="x36"):
+        noise.group_powers(extracted_circuit(), found)
+
+
+def test_garbled_netlist_fails_the_report(records):
+    (records / "cells.spice").write_text(".subckt ota VDDA VSS\nX1 a b c d sg13_lv_nmos\n")
+    with pytest.raises(stage.RecordError):
+        dict(noise.report(records))

@@ -152,6 +152,8 @@ def test_residue_report(tmp_path):
            (5, 0.3998, -0.005, -20e-15, 10e-15, 12.1e-9, 12.3e-9, 13.0e-9),
            (6, 0.4000, 0.001, 5e-15, 5e-15, 12.1e-9, 12.2e-9, 13.4e-9),
            (7, 0.4000, 0.003, 5e-15, 5e-15, 12.1e-9, 12.2e-9, 13.4e-9)])
+    write(tmp_path / "cascodes.txt", residue.CASCODE_COLUMNS,
+          [(4, 210e-6, 350e-6), (5, 80e-6, 340e-6), (6, 300e-6, 345e-6), (7, 120e-6, 330e-6)])
     figures = dict(residue.report(tmp_path))
     assert figures["error_max_mv"] == pytest.approx(1.0)
     assert figures["offset_mv"] == pytest.approx(0.3)
@@ -165,6 +167,45 @@ def test_residue_report(tmp_path):
     assert figures["decision_level_ns"] == pytest.approx(0.4)
     assert figures["dac_delay_max_ns"] == pytest.approx(0.85)
     assert figures["select_after_done_min_ns"] == pytest.approx(0.7)
+    assert figures["cascode_min_ua"] == pytest.approx(80)
+    assert figures["cascode_min_vin_mv"] == pytest.approx(300)
+    assert figures["cascode_end_min_ua"] == pytest.approx(330)
+
+
+def cascode_records(folder, lows):
+    write(folder / "conversions.txt", stage.COLUMNS,
+          [(4, -0.6, -0.4, 0, 0, 0, VDDD), (5, 0.6, 0.4, VDDD, 0, 0, VDDD), (6, 0.3, 0.2, 0, VDDD, VDDD, VDDD),
+           (7, 0.0, 0.0, 0, VDDD, 0, VDDD)])
+    write(folder / "details.txt", residue.DETAILS,
+          [(k, 0.4, 0.0, 0, 0, 12.1e-9, 12.3e-9, 13e-9) for k in (4, 5, 6, 7)])
+    write(folder / "cascodes.txt", residue.CASCODE_COLUMNS,
+          [(4, lows[0], 3e-4), (5, lows[1], 3e-4), (6, 200e-6, 3e-4), (7, 250e-6, 3e-4)])
+
+
+def test_cascode_minimum_in_either_order(tmp_path):
+    cascode_records(tmp_path, (50e-6, 150e-6))
+    figures = dict(residue.report(tmp_path))
+    assert (figures["cascode_min_ua"], figures["cascode_min_vin_mv"]) == (pytest.approx(50), pytest.approx(-600))
+    cascode_records(tmp_path, (150e-6, 50e-6))
+    figures = dict(residue.report(tmp_path))
+    assert (figures["cascode_min_ua"], figures["cascode_min_vin_mv"]) == (pytest.approx(50), pytest.approx(600))
+
+
+def test_cascode_records_missing_or_mismatched_fail(tmp_path):
+    cascode_records(tmp_path, (50e-6, 150e-6))
+    write(tmp_path / "cascodes.txt", residue.CASCODE_COLUMNS, [(4, 50e-6, 3e-4), (6, 150e-6, 3e-4)])
+    with pytest.raises(stage.RecordError):
+        dict(residue.report(tmp_path))
+    write(tmp_path / "cascodes.txt", residue.CASCODE_COLUMNS,
+          [(4, 50e-6, 3e-4), (5, 1e9, 3e-4), (6, 200e-6, 3e-4), (7, 250e-6, 3e-4)])
+    with pytest.raises(stage.RecordError):
+        dict(residue.report(tmp_path))
+    cascode_records(tmp_path, (1.0, 1.0))
+    with pytest.raises(stage.RecordError):
+        dict(residue.report(tmp_path))
+    (tmp_path / "cascodes.txt").unlink()
+    with pytest.raises(stage.RecordError):
+        dict(residue.report(tmp_path))
 
 
 def test_residue_report_refuses_mismatched_records(tmp_path):

@@ -57,15 +57,33 @@ alter @vinn[pwl] = wave_n
 
 save v(voutp) v(voutn) v(vcm) v(d2) v(d1) v(d0) v(vddd) v(vrefp) v(vrefn) i(vchargep) i(vchargen)
 save v(xdut.xcore.phi1d) v(done_all) v(select_any)
+
+* Cascode currents. The cascodes are found by their nets in the netlist that this
+* run simulates, because the extracted core numbers its devices anew. The deck is
+* run.sp under signoff and residue.sp in the model bench. The list goes through a
+* file, because ngspice expands variables inside backquotes before the shell does.
+shell python3 $ROOT/benches/post/residue.py cascodes cascode_probes.txt run.sp residue.sp
+set cascodes = ( `cat cascode_probes.txt` )
+echo "cascode probes: $cascodes"
+save $cascodes
+
 let stop = total * period
 tran 50p $&stop 0 250p
 let residue_wave = v(voutp) - v(voutn)
 let reference_wave = v(vrefp) - v(vrefn)
 let common_wave = (v(voutp) + v(voutn)) / 2 - v(vcm)
 
+* smallest drain current of any cascode at each instant
+let cascode_wave = 1
+foreach name $cascodes
+  let flow = abs($name)
+  let cascode_wave = (cascode_wave + flow - abs(cascode_wave - flow)) / 2
+end
+
 * residue, code, reference, load charge and timing of every conversion
 echo "k vin vres d2 d1 d0 vddd" > conversions.txt
 echo "k vref cm charge_p charge_n clock done select" > details.txt
+echo "k low end" > cascodes.txt
 let k = warmup
 while k < total
   let start = k * period
@@ -93,6 +111,11 @@ while k < total
   let level = vin[k]
   echo "$&k $&level $&vres $&d2v $&d1v $&d0v $&vdddv" >> conversions.txt
   echo "$&k $&vrefv $&cmv $&charge_p $&charge_n $&clock_at $&done_at $&select_at" >> details.txt
+  meas tran cascode_low min cascode_wave from=$&phase2 to=$&phase2_end
+  meas tran cascode_end find cascode_wave at=$&at
+  echo "$&k $&cascode_low $&cascode_end" >> cascodes.txt
+  let cascode_low = 1e9
+  let cascode_end = 1e9
   let vres = 1e9
   let d2v = 1e9
   let d1v = 1e9

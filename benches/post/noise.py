@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 
 import stage
 
@@ -11,6 +10,9 @@ CAPACITANCE_COLUMNS = ("cs", "cf", "cp", "beta")
 TOTAL_COLUMNS = ("output_rms",)
 PERIOD = 25e-9
 
+# the deck as signoff wrote it into the run folder, which includes the cells
+NETLIST = "run.sp"
+
 # The off top-plate switches leak into a summing node that PHI1 resets every
 # period. White current integrated on C for a time T has variance S T / (2 C^2),
 # which is what its 1/f^2 density gives when integrated from 1 / (2 pi^2 T),
@@ -18,22 +20,34 @@ PERIOD = 25e-9
 # included, is integrated from the start of the sweep.
 RESET_START = 1 / (2 * math.pi**2 * PERIOD)
 
+# Device groups, found from each device's nets as named inside its own cell, so
+# that the same rows serve the schematic and the extracted core, whose devices
+# are renumbered. The first row that fits a device gives its group, and a device
+# of the OTA that fits no row stops the script. The nets are the OTA's roles:
+# INP/INN, TAIL, the folding nodes FP/FN, the first-stage outputs N1P/N1N and
+# OUTP/OUTN, with the bias and CM lines. SP/SN, VBPC and VBN2 are inner nets of
+# the present first stage, its CM control and its second-stage bias.
 GROUPS = (
-    ("input_pair", r"xamp\.xota\.xm1[pn]\."),
-    ("top_sources", r"xamp\.xota\.xm3[pn]\."),
-    ("cm_control", r"xamp\.xota\.xm(3c[pn]|cd|cm)\."),
-    ("cascodes_sinks", r"xamp\.xota\.xm[456][pn]\."),
-    ("tail", r"xamp\.xota\.xmt\."),
-    ("second_stage", r"xamp\.xota\.xm(7[pn]|8[pn]|b1|b2)\."),
-    ("rz", r"xamp\.xota\.xrz[pn]\."),
-    ("ota_other", r"xamp\.xota\."),
-    ("dac_switches", r"xmdac\.xm(2[5-9]|3[0-8])\."),
-    ("feedback_switches", r"xmdac\.xm[5-8]\."),
-    ("top_plate_leakage", r"xmdac\.xm[1-4]\."),
-    ("mdac_other", r"xmdac\."),
-    ("cmfb", r"xamp\.xcmfb\."),
-    ("bias", r"xamp\.xbias\."),
-    ("bench", r""),
+    # group               cell     test       nets
+    ("capacitors",        "ota",   "model",   "cap_cmim c"),
+    ("rz",                "ota",   "model",   "rppd"),
+    ("ota_switches",      "ota",   "gate",    "phi1 phi1b"),
+    ("input_pair",        "ota",   "gate",    "inp inn"),
+    ("cm_control",        "ota",   "gate",    "cmc vbpc"),
+    ("tail",              "ota",   "channel", "tail"),
+    ("cascodes",          "ota",   "between", "fp fn / n1p n1n"),
+    ("folding_sources",   "ota",   "channel", "fp fn"),
+    ("first_stage_loads", "ota",   "channel", "n1p n1n sp sn"),
+    ("second_stage",      "ota",   "channel", "outp outn vbn2"),
+    ("dummies",           "ota",   "tied",    ""),
+    ("floating_nets",     "ota",   "any",     "0"),
+    ("top_plate_leakage", "mdac",  "between", "sump sumn / vcmi"),
+    ("feedback_switches", "mdac",  "between", "feedback_p feedback_n / voutp voutn"),
+    ("dac_switches",      "mdac",  "between", "plate_a_p plate_b_p plate_a_n plate_b_n / vrefp vrefn vcm"),
+    ("mdac_other",        "mdac",  "all",     ""),
+    ("cmfb",              "cmfb",  "all",     ""),
+    ("bias",              "bias",  "all",     ""),
+    ("bench",             "",      "all",     ""),
 )
 RESET_GROUPS = ("top_plate_leakage",)
 
@@ -110,11 +124,19 @@ def device_path(name):
     return ".".join(words)
 
 
-def group_of(path):
-    for group, pattern in GROUPS:
-        if re.match(pattern, path):
-            return group
-    raise stage.RecordError(f"{path}: in no group")
+def leaf_of(path, leaves):
+    """The netlist's device for a noise source: the longest leading part of its path
+    that names a leaf, since a kit device's own inner elements are not in the netlist."""
+    words = path.split(".")
+    for count in range(len(words), 0, -1):
+        device = leaves.get(".".join(words[:count]))
+        if device is not None:
+            return device
+    raise stage.RecordError(f"{path}: no such device in the netlist")
+
+
+def group_names():
+    return list(dict.fromkeys(group for group, *_ in GROUPS))
 
 
 def device_densities(vectors):
@@ -132,8 +154,11 @@ def device_densities(vectors):
     return totals
 
 
-def group_powers(vectors, reset=True):
-    """Output variance of each device group, in V^2, with or without the reset band."""
+def group_powers(vectors, leaves, reset=True):
+    """Output variance of each device group, in V^2, with or without the reset band.
+
+    leaves maps each leaf's instance path to its device, as stage.devices gives them.
+    """
     if "frequency" not in vectors or "onoise_spectrum" not in vectors:
         raise stage.RecordError("the record has no frequency or onoise_spectrum")
     frequencies = vectors["frequency"][0]
@@ -143,9 +168,9 @@ def group_powers(vectors, reset=True):
         parts = sum(density[index] for density in totals.values())
         if abs(parts - spectrum[index]) > 0.01 * spectrum[index]:
             raise stage.RecordError(f"device densities do not add up to the total at {frequency:.3g} Hz")
-    powers = {group: 0.0 for group, _ in GROUPS}
+    powers = {group: 0.0 for group in group_names()}
     for name, density in totals.items():
-        group = group_of(device_path(name))
+        group = stage.group_of(leaf_of(device_path(name), leaves), GROUPS)
         start = RESET_START if reset and group in RESET_GROUPS else frequencies[0]
         powers[group] += band_power(frequencies, density, start)
     return powers
@@ -180,13 +205,14 @@ def report(folder):
     if len(rows) != 1:
         raise stage.RecordError("noise.txt must hold one row")
     vectors = read_raw(folder / "noise_density.raw")
+    leaves = {device.path: device for device in stage.devices(stage.read_netlist(folder / NETLIST))}
 
     # the device sum over the whole sweep must give ngspice's own total
-    whole_sweep = sum(group_powers(vectors, reset=False).values())
+    whole_sweep = sum(group_powers(vectors, leaves, reset=False).values())
     if abs(whole_sweep - rows[0]["output_rms"] ** 2) > 0.02 * rows[0]["output_rms"] ** 2:
         raise stage.RecordError("device noise does not add up to ngspice's total")
 
-    powers = group_powers(vectors)
+    powers = group_powers(vectors, leaves)
     swept = sum(powers.values())
     output_rms = math.sqrt(swept)
     total, amplify, sampled = input_noise(output_rms, capacitance["cs"], capacitance["cf"], capacitance["cp"], kelvin)
