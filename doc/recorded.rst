@@ -812,9 +812,58 @@ corner):
 The output CM still moves with the residue (``cm_drift`` on ``signoff/pending``), but
 the residue error meets its row at every corner.
 
-The noise bench's device-group shares name devices of the schematic. The extracted
-core renumbers them, so on the extracted core every OTA device falls into
-``ota_other``. ``signoff sim signoff/megra.toml noise --schematic`` gives the split.
+The noise bench used to group devices by instance name, which the extraction
+renumbers, so on the extracted core 92 to 97 % fell into one ``ota_other`` group.
+It now finds each device's group from its terminal nets in the deck that ran
+(``GROUPS`` in ``benches/post/noise.py``), which both views keep. At
+slow_1p08V_85C on the extracted core (``signoff sim signoff/megra.toml noise`` on
+the benches of commit 0ec3a87) the amplify phase splits into the folding sources
+M3 28.0 %, the input pair 21.6 %, the second stage 13.7 %, the first stage's
+sinks 12.8 %, the CM control sources 9.6 %, Rz 4.6 %, the feedback switches
+3.6 %, the DAC switches 3.4 % and the cascodes 2.1 %, close to the schematic's
+split. The total was 274.4 uV, as before. At typ_1p20V_27C the schematic and the
+extracted core read 264.2 and 263.5 uV with nearly the same split.
+
+The 1 GOhm shunt
+----------------
+
+Every whole-stage bench puts 1 GOhm from each node to ground
+(``benches/lib/stage.sp``), because the operating point with the extracted core
+does not converge without it at slow_1p08V_m40C. Its effect was measured once, at
+typ_1p20V_27C with the benches of commit 0ec3a87 and the drawn core of 64f3b0d
+(``signoff sim``, and the same deck without the ``rshunt`` line). Both runs
+converged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - With the shunt
+     - Without
+   * - residue error, largest
+     - 0.516 mV
+     - 0.516 mV
+   * - residue offset
+     - -0.1595 mV
+     - -0.1605 mV
+   * - output CM drift, and largest CM error at the end of PHI2
+     - 20.10 mV, 21.16 mV
+     - 20.09 mV, 21.22 mV
+   * - smallest cascode current in PHI2
+     - 24.85 uA
+     - 24.81 uA
+   * - cm_settle, and the CM error at the end of PHI1 and PHI2
+     - 124.4 ns, 8.42 mV, 11.21 mV
+     - 124.4 ns, 8.32 mV, 11.26 mV
+   * - CMC less VCTRL (cm_settle)
+     - 3.53 mV
+     - 3.86 mV
+   * - reference current peak and time to stay within 5 %
+     - 109.7 %, 92 ns
+     - 109.3 %, 92 ns
+
+No residue of the two runs differs by more than 5 uV, and no cm_settle reading of a
+phase by more than 2.1 mV, so the shunt stays in every whole-stage bench.
 
 Trip point and the bound
 ------------------------
