@@ -96,10 +96,10 @@ build/crossings/%.log: $(NETLISTS) $(MERGED) build/rtl/megra_logic.vvp
 	  --out build/crossings/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
 
-# 30 mismatch samples of the residue bench: every device, capacitors alone, MOS alone.
-# The kit draws a device's mismatch only where its mm_ok is 1, so each partial run
-# gets netlists with mm_ok=0 on the other kinds (resistors in both). The bench's own
-# load keeps its mismatch in every run.
+# 30 mismatch samples of the residue bench on the extracted OTA core: every device,
+# capacitors alone, MOS alone. The kit draws a device's mismatch only where its mm_ok
+# is 1, so each partial run gets netlists with mm_ok=0 on the other kinds (resistors
+# in both). The bench's own load keeps its mismatch in every run.
 MISMATCH_CORNER ?= typ_1p20V_27C
 MISMATCH_SAMPLES ?= 30
 MISMATCH_JOBS ?= 4
@@ -111,9 +111,10 @@ mismatch-all: all
 MISMATCH_OFF_caps := sg13_lv_[np]mos|rppd
 MISMATCH_OFF_mos := cap_cmim|rppd
 mismatch-caps mismatch-mos: mismatch-%: all
-	@mkdir -p build/mismatch-$*
+	@mkdir -p build/mismatch-$*/merged
 	for cell in $(CELLS); do sed -E 's/^(X\S+ .* ($(MISMATCH_OFF_$*)) .*)$$/\1 mm_ok=0/' build/netlist/$$cell.spice > build/mismatch-$*/$$cell.spice; done
-	signoff sim benches/mismatch.toml residue -D devices=mismatch-$* --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/$*
+	for cell in $(DRAWN); do sed -E 's/^(X\S+ .* ($(MISMATCH_OFF_$*)) .*)$$/\1 mm_ok=0/' build/merged/$$cell.spice > build/mismatch-$*/merged/$$cell.spice; done
+	signoff sim benches/mismatch.toml residue -D devices=mismatch-$* -D merged=mismatch-$*/merged --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/$*
 
 # sample table of the full run and the sigma of every run made, for doc/recorded.rst
 mismatch-table:
