@@ -478,6 +478,7 @@ draw_cell cmfb [list \
     [list nmos [concat [whole MI1N MI2N MI4N MF4N MF5N MDV MNC1 MNC2 MCR META MEB1 MEA1 MEA2 MEB2 METB] [whole {*}[lmap name $cmfb_switches {string cat $name N}]]]] \
     [list pmos [concat [whole MI1P MI2P MI4P MF4P MF5P MLA MLB MFR MMA MMB] [whole {*}[lmap name $cmfb_switches {string cat $name P}]]]] \
     [list passive [concat [list {space 20}] [whole CSP CRP CRN CSN]]] \
+    [list passive [whole RSP RSN]] \
 ]
 
 # bias: mirrors and cascode references, the core and its start-up at the right next to

@@ -2,10 +2,11 @@
 
 import stage
 
-COLUMNS = ("time", "cm", "target", "phase", "cmc", "vctrl")
+COLUMNS = ("time", "cm", "target", "phase", "cmc", "vctrl", "high", "low")
 BIAS_COLUMNS = ("time", "reference", "vbn_line", "vbp_line")
 BAND = 0.03
 CURRENT_BAND = 0.05
+SLACK = 1e-4
 
 
 def entry_time(samples, inside, what):
@@ -36,6 +37,28 @@ def current_rise(samples, what):
     return 100 * peak / final, first, up
 
 
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
+
+
+def phase2_after(rows, settled):
+    """PHI2 rows of the phases that lie wholly after the settling time."""
+    chosen = [row for row in rows if row["phase"] == 2 and row["time"] > settled]
+    if not chosen:
+        raise stage.RecordError("no PHI2 ends after the common mode settles")
+    return chosen
+
+
+def excursion(row):
+    """Largest CM error inside a phase, with its sign. The phase's window ends at
+    its sampling instant, so the sampled error must lie between the extremes."""
+    error = row["cm"] - row["target"]
+    if not row["low"] - SLACK <= error <= row["high"] + SLACK:
+        raise stage.RecordError(f"phase ending at {row['time'] * 1e9:.2f} ns: CM error outside its own extremes")
+    return largest((row["high"], row["low"]))
+
+
 def last_of_phase(rows, phase):
     chosen = [row for row in rows if row["phase"] == phase]
     if not chosen:
@@ -47,7 +70,13 @@ def report(folder):
     rows = stage.read(folder / "common_mode.txt", COLUMNS)
     if any(row["phase"] not in (1, 2) for row in rows):
         raise stage.RecordError("a phase is neither 1 nor 2")
-    yield "settle_ns", settle_time([(row["time"], row["cm"], row["target"]) for row in rows]) * 1e9
+    settled = settle_time([(row["time"], row["cm"], row["target"]) for row in rows])
+    yield "settle_ns", settled * 1e9
+
+    # in operation: sampled ends of PHI2 and the bump inside PHI2, once settled
+    operating = phase2_after(rows, settled)
+    yield "cm_error_phase2_worst_mv", largest([row["cm"] - row["target"] for row in operating]) * 1e3
+    yield "cm_excursion_phase2_mv", largest([excursion(row) for row in operating]) * 1e3
 
     # settled figures at the end of the record
     phase1 = last_of_phase(rows, 1)
