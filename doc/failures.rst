@@ -358,3 +358,37 @@ current design are in the README, from the sign-off run.
      - Sinks back on VBN and the M3 line at 100 uA: slow_1p08V_85C converts, slow_1p08V_m40C still
        misses by 8.38 mV on its first conversion and cm_settle reads 211.85 ns at slow_1p08V_85C.
        The candidate was not taken, and the drawn stage stays.
+   * - ota_ac ran its loop at beta 0.26 to 0.28 while the rows ask for 1/3.
+     - The bench's Cs was the circuit's own 400 fF.
+     - The deck sets an ideal Cs from its measured Cf and Cp and checks beta on the loop's own transfer.
+   * - The noise shares read 92 to 97 % "ota_other" on the extracted core.
+     - The groups matched instance names, which the extraction renumbers.
+     - Groups from each device's terminal nets in the deck that ran.
+   * - A deck stopped with ``root: no such variable`` while it listed the cascode probes.
+     - ngspice expands its own variables inside backquotes, so ``$ROOT`` there is an ngspice variable.
+     - A ``shell`` line writes the list to a file, and the backquotes only ``cat`` it.
+   * - The output CM at the end of PHI2 sat up to 34 mV from VCM at slow_1p08V_85C under alternating
+       full-scale residues, and never entered the 30 mV band there in cm_settle once its inputs swung.
+     - The CM error amplifier read the outputs only in PHI1, because a pair on each output saturates at
+       full swing (its gain halves at about 60 mV a side). The refresh level came from a replica 30 mV
+       off, and the shift from PHI1 to PHI2 followed the residue's sign.
+     - Two 100 kOhm rppd resistors average the outputs onto one node for the error amplifier, and the
+       refresh capacitors sample VCM - VCTRL at the end of PHI2.
+   * - A follower that copied CMC into the refresh level left +38 and +50 mV at fast_1p32V_m40C and
+       settled in 237 to 287 ns.
+     - It never sees the output CM, switch charge at the fall of PHI1 stayed, and its integral action
+       copied CMC's start-up ramp.
+     - Dropped for the resistive sense.
+   * - The output-side refresh switches opening with the CMC side left +14 and +32 mV at fast_1p32V_m40C.
+     - Their charge coupled through the refresh capacitor onto CMC.
+     - They run on PHI2B and open 0.6 ns later: +6 and +25.5 mV.
+   * - The code register's D pins missed setup by up to 0.06 ns at the kit's slow library, hidden under
+       the larger output miss of flow_slack.
+     - Two delay gates of the shorter kind on REL gave about 0.50 ns at capture, against a 0.45 ns
+       decode and 0.20 ns of setup, less REL's 0.09 ns lead.
+     - The REL tree is built from the longer delay gates: setup met by 0.09 ns, release to select
+       1.18 ns instead of 1.01 ns.
+   * - A decode of two levels, kept as its own module, was no faster after routing (0.48 against
+       0.45 ns), and other clock-tree buffers bought 0.05 ns only with a larger setup miss.
+     - The first-level gates drive the fanout, and the zero selects need a third level.
+     - None. The release-to-select path stays at the floor of one register on REL behind its decode.
