@@ -66,17 +66,20 @@ eshift_n shift_n voutn xamp.vctrl vcm 1
 rdc_cmc_p shift_p xamp.cmc 1e6 noisy=0
 rdc_cmc_n shift_n xamp.cmc 1e6 noisy=0
 
-* At slow_1p08V_m40C the operating point of the amp in its loop fails to converge
-* from any starting guess short of a settled transient. A 1 GOhm shunt from every
-* node to ground lets it converge, also with a planted fault. At the other
-* corners it lowers the CM phase margin by up to 2.4 degrees (slow_1p08V_85C),
-* and moves the other loop figures by under 0.1 dB and 0.1 degree and the noise
-* by under 0.2 uV.
-.options rshunt=1e9
+* The operating point of the amp in its loop fails to converge from any starting
+* guess short of a settled transient, at slow_1p08V_m40C and, since the CMFB's
+* error amplifier reads the output CM through CMS, at typ_1p20V_27C too. A
+* 300 MOhm shunt from every node to ground lets it converge at every corner.
+* The shunts' own noise raises the input noise by 0.7 to 1.7 uV against the
+* 1 GOhm that the other benches use (commit 848eee0 and the CMFB after it), so
+* the figure errs high.
+.options rshunt=3e8
 
-* With the extracted core the operating point at slow_1p08V_85C needs a starting
-* guess, the same as ota_ac's. The nodeset only seeds the solver.
-.nodeset v(xamp.vbn)=0.43 v(xamp.vbp)=0.49 v(xamp.vctrl)=0.5 v(xamp.cmc)=0.49 v(vcmi)=0.78 v(xamp.vcasn)=0.6 v(xamp.vcasp)=0.4
+* With the extracted core the operating point needs a starting guess. The CMFB's
+* error amplifier ties VCTRL to the output CM through CMS, and from the guess of
+* ota_ac (VCTRL and CMC at 0.5 V) the solver failed at typ_1p20V_27C and
+* slow_1p08V_m40C. The nodeset only seeds the solver.
+.nodeset v(xamp.vbn)=0.43 v(xamp.vbp)=0.49 v(xamp.vctrl)=0.58 v(xamp.cmc)=0.58 v(xamp.xcmfb.cms)=0.6 v(vcmi)=0.78 v(xamp.vcasn)=0.6 v(xamp.vcasp)=0.4
 .control
 op
 let high = v(phi2)
