@@ -392,3 +392,13 @@ current design are in the README, from the sign-off run.
        0.45 ns), and other clock-tree buffers bought 0.05 ns only with a larger setup miss.
      - The first-level gates drive the fanout, and the zero selects need a third level.
      - None. The release-to-select path stays at the floor of one register on REL behind its decode.
+   * - The cascodes M4P and M4N fell to about 1 uA of 216 uA on every ±0.6 V conversion at
+       slow_1p08V_m40C (residue bench, ``cascode_min_ua``).
+     - The sinks carry only 0.67 to 0.73 of the tail's half current, while the 0.15 V DAC step steers
+       nearly all of that half into one folding node.
+     - A smaller tail with sinks and cascodes 1.71 times wider held the cascodes at 35 % or more of
+       their current, but cost 9.4 uV of noise, 20 MHz of loop crossing and 0.5 mV of residue error at
+       slow_1p08V_m40C on the extracted core. Not taken, and listed on ``signoff/pending``.
+   * - The wider M4 of that trial failed the latch-up rule LU.a.
+     - Two units of 63 fingers left their middle fingers more than 20 um from a well tie.
+     - M4 drawn in six units. Not kept, with the trial.

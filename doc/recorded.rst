@@ -255,6 +255,64 @@ The noise deck's own loop, with the real MDAC, crossed about 20 % below ota_ac
 at the circuit's feedback factor in these runs (130 against 155 MHz for the drawn
 stage at slow_1p08V_85C).
 
+Cascode current for full-scale steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The residue bench prints the smallest cascode current in PHI2
+(``cascode_min_ua``) and its settled value (``cascode_end_min_ua``). On the drawn
+core the cascodes M4P and M4N nearly turn off at every ±0.6 V conversion: 0.87 uA
+of a settled 209 uA at slow_1p08V_m40C, 60.7 of 375 uA at slow_1p08V_85C and
+24.8 of 381 uA at typ_1p20V_27C (``signoff sim signoff/megra.toml residue`` on the
+benches of commit 0ec3a87). The sinks carry only 0.67 to 0.73 of the tail's half
+current, and the 0.15 V DAC step steers nearly all of that half into one folding
+node.
+
+One resizing kept the topology and every name: the tail 180/1 um instead of 220/1
+(0.90 mA at typical), the sinks M6 133.33/1 um and cascodes M5 245.33/1 um (672 uA
+a side at typical, 1.4 to 1.5 times the tail's half), M4 626.6/0.25 um so that FP
+stays where it was, M3 with 90 fingers for the CM centring, and Cc 1.15 pF. It ran
+on the schematic with ``signoff sim`` and a configuration of the schematic
+netlists, on commit 0ec3a87 with that ``ota.sch``.
+
+.. list-table:: Drawn sizes, then the resized stage, schematic
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_85C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - smallest cascode current in PHI2, of its settled value (uA)
+     - not run, 312 of 670
+     - 70 of 381, 346 of 653
+     - 1.2 of 216, 131 of 374
+     - not run, 263 of 657
+   * - residue error (mV)
+     - not run, 0.42
+     - 0.375, 0.468
+     - 0.318, 0.391
+     - not run, 0.436
+   * - ota_ac gain at beta = 1/3 (dB)
+     - 72.0, 69.3
+     - 69.8, 66.9
+     - 74.1, 71.3
+     - 73.8, 71.2
+   * - noise (uV)
+     - 264.2, 273.1
+     - 275.3, 284.7
+     - 229.6, 236.6
+     - 253.5, 260.7
+
+Power at typical rose from 4.12 to 4.56 mW, and the loop at the circuit's own
+feedback factor crossed at 130.4 and 133.8 MHz at the slow corners (150.1 and
+155.1 MHz before). On the extracted core the residue error at slow_1p08V_m40C
+rose from 1.23 to 1.785 mV (1.923 mV with Cc left at 1.06 pF), with the cascode
+at 124 of 365 uA. With the longer release tree of commit 848eee0, which closes
+the DAC 0.17 ns later, the drawn core already reads 1.654 mV there, so the
+resized stage would leave the main row about 0.1 mV from its 2 mV limit. The
+drawn sizes stay, and the cascodes still turn off at full scale (``cascode`` on
+``signoff/pending``).
+
 Crossings
 ---------
 
