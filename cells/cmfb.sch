@@ -120,7 +120,7 @@ C {lab_pin.sym} 1420 510 0 0 {name=l69 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1380 540 0 0 {name=l70 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 1420 570 0 0 {name=l71 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1420 540 0 0 {name=l72 sig_type=std_logic lab=VDDA}
-T {fast start: the sense capacitors are charged to VCM - VCTRL and cut off from the outputs. 1/0.5 and 2/0.5} -60 850 0 0 0.2 0.2 {}
+T {fast start: the sense capacitors are charged to VCM - VCTRL and cut off from the outputs, 1/0.5 and 2/0.5. The error amplifier's tails are off meanwhile (S14N, MTD), so VCTRL settles at MFR's current into MCR alone. With the tails on, CMC tied to VCTRL closed a continuous CM loop through the amplifier, which swung the outputs by 0.8 V over 100 ns at both slow corners} -60 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=S9N l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l73 sig_type=std_logic lab=SP}
 C {lab_pin.sym} -20 960 0 0 {name=l74 sig_type=std_logic lab=FS}
@@ -172,15 +172,15 @@ C {lab_pin.sym} 620 1350 0 0 {name=l109 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 580 1380 0 0 {name=l110 sig_type=std_logic lab=FS}
 C {lab_pin.sym} 620 1410 0 0 {name=l111 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 620 1380 0 0 {name=l112 sig_type=std_logic lab=VDDA}
-T {CM error amplifier, two pairs of 4 uA tails from VBN (0.8/1 each), CMS against VCM, 4/0.5 each for weak inversion and 0.15 V of tail headroom at 1.08 V and -40 C. A pair on each output, OUTP or OUTN against VCM, loses its gain beyond about 60 mV of swing per side and so could not see the CM at the end of PHI2} -60 1690 0 0 0.2 0.2 {}
+T {CM error amplifier, two pairs of 4 uA tails from VBT (0.8/1 each), CMS against VCM, 4/0.5 each for weak inversion and 0.15 V of tail headroom at 1.08 V and -40 C. A pair on each output, OUTP or OUTN against VCM, loses its gain beyond about 60 mV of swing per side and so could not see the CM at the end of PHI2} -60 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=META l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l113 sig_type=std_logic lab=TEA}
-C {lab_pin.sym} -20 1800 0 0 {name=l114 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -20 1800 0 0 {name=l114 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 20 1830 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1800 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=METB l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 0 {name=l301 sig_type=std_logic lab=TEB}
-C {lab_pin.sym} 1380 1800 0 0 {name=l302 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1380 1800 0 0 {name=l302 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 1420 1830 0 0 {name=l303 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1800 0 0 {name=l304 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MEA1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 1220 2190 0 0 {name=l165 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 1180 2220 0 0 {name=l166 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1220 2250 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 2220 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {fast-start drivers} -60 2530 0 0 0.2 0.2 {}
+T {fast-start drivers, and the error amplifier's tail line VBT, held at VSS during the fast start} -60 2530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MF4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2610 0 0 {name=l169 sig_type=std_logic lab=FSB}
 C {lab_pin.sym} -20 2640 0 0 {name=l170 sig_type=std_logic lab=FAST}
@@ -270,6 +270,16 @@ C {lab_pin.sym} 620 2610 0 0 {name=l181 sig_type=std_logic lab=FS}
 C {lab_pin.sym} 580 2640 0 0 {name=l182 sig_type=std_logic lab=FSB}
 C {lab_pin.sym} 620 2670 0 0 {name=l183 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 620 2640 0 0 {name=l184 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2640 0 0 {name=S14N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2610 0 0 {name=l405 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 780 2640 0 0 {name=l406 sig_type=std_logic lab=FSB}
+C {lab_pin.sym} 820 2670 0 0 {name=l407 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 820 2640 0 0 {name=l408 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2640 0 0 {name=MTD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2610 0 0 {name=l409 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 980 2640 0 0 {name=l410 sig_type=std_logic lab=FS}
+C {lab_pin.sym} 1020 2670 0 0 {name=l411 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 2640 0 0 {name=l412 sig_type=std_logic lab=VSS}
 T {local inverters} -60 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3060 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3030 0 0 {name=l185 sig_type=std_logic lab=PHI1B}

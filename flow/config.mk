@@ -30,8 +30,8 @@ export CTS_BUF_DISTANCE = 100
 # The code register samples a decoded code that settles about 0.45 ns after the
 # last comparator decision at the slow corner, while REL follows that decision by
 # only 0.09 ns. The clock trees are built from the longer delay gates, so REL
-# reaches the register 0.65 ns later and the decode meets setup with 0.09 ns to
-# spare. The shorter gates left it 0.06 ns short.
+# reaches the register about 0.67 ns later and the decode meets setup with about
+# 0.1 ns to spare. The shorter gates left it 0.06 ns short.
 export CTS_BUF_LIST = sg13g2_dlygate4sd2_1
 
 # no decap cells in the fill

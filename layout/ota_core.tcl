@@ -475,7 +475,7 @@ draw_cell ota [list \
 start_cell cmfb PHI1 PHI1B PHI2 PHI2B FAST FS FSB EN ENB
 set cmfb_switches {S9 S10 S11 S12 S13 S1 S3 S2 S4 S5 S7 S6 S8}
 draw_cell cmfb [list \
-    [list nmos [concat [whole MI1N MI2N MI4N MF4N MF5N MDV MNC1 MNC2 MCR META MEB1 MEA1 MEA2 MEB2 METB] [whole {*}[lmap name $cmfb_switches {string cat $name N}]]]] \
+    [list nmos [concat [whole MI1N MI2N MI4N MF4N MF5N S14N MTD MDV MNC1 MNC2 MCR META MEB1 MEA1 MEA2 MEB2 METB] [whole {*}[lmap name $cmfb_switches {string cat $name N}]]]] \
     [list pmos [concat [whole MI1P MI2P MI4P MF4P MF5P MLA MLB MFR MMA MMB] [whole {*}[lmap name $cmfb_switches {string cat $name P}]]]] \
     [list passive [concat [list {space 20}] [whole CSP CRP CRN CSN]]] \
     [list passive [whole RSP RSN]] \

@@ -71,12 +71,15 @@ module megra_logic (
       result <= count_of_ones;
   end
 
-  // CMFB fast start, held for two PHI1 rising edges after enable. The count
-  // starts at the first PHI1 falling edge after enable, so a rising edge that
-  // comes with the enable edge is never one of the two, whichever is a few
-  // picoseconds ahead.
+  // CMFB fast start, held for four PHI1 rising edges after enable: the bias lines
+  // take up to about 63 ns (slow_1p08V_85C), and the sense capacitors are charged
+  // to the final VCTRL only once they are up. The count starts at the first PHI1
+  // falling edge after enable, so a rising edge that comes with the enable edge is
+  // never counted, whichever is a few picoseconds ahead.
+  localparam logic [2:0] FAST_CLOCKS = 3'd4;
+
   logic       settled;
-  logic [1:0] count;
+  logic [2:0] count;
 
   always_ff @(negedge phi1 or negedge enable) begin
     if (!enable)
@@ -87,11 +90,11 @@ module megra_logic (
 
   always_ff @(posedge phi1 or negedge enable) begin
     if (!enable)
-      count <= 2'd0;
-    else if (settled && count != 2'd2)
-      count <= count + 2'd1;
+      count <= 3'd0;
+    else if (settled && count != FAST_CLOCKS)
+      count <= count + 3'd1;
   end
 
-  assign dout = {count != 2'd2, result, select};
+  assign dout = {count != FAST_CLOCKS, result, select};
 
 endmodule

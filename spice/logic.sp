@@ -6,12 +6,12 @@
 *
 * Delays from the routed logic at the slow corner (make flow, 6_bridge_paths.rpt):
 *   din[0] to the D pin of select[5], code bit to register     0.45 ns
-*   rel to the clock pin of select[4], release to register     0.72 ns
-*   rel to dout[4], release to the zero select of half B       1.18 ns
-*   phi1 to dout[9], PHI1 to FAST                              1.52 ns
+*   rel to the clock pin of select[4], release to register     0.75 ns
+*   rel to dout[4], release to the zero select of half B       1.21 ns
+*   phi1 to dout[9], PHI1 to FAST                              1.72 ns
 * The code bits and REL enter with their own path to the register, and d_cosim
-* carries the rest of the release path, 1.18 - 0.72 - 0.05 ns, where the last 50 ps
-* are the output ramp up to mid-supply. PHI1 and EN get 1.52 ns less the same
+* carries the rest of the release path, 1.21 - 0.75 - 0.05 ns, where the last 50 ps
+* are the output ramp up to mid-supply. PHI1 and EN get 1.72 ns less the same
 * 0.46 ns.
 *
 * ARM is bridged but drives nothing in the logic. The select register is cleared in
@@ -19,9 +19,9 @@
 abridge_code [A0 A1 A2 A3] [l_a0 l_a1 l_a2 l_a3] bridge_code
 .model bridge_code adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=450p fall_delay=450p
 abridge_release [REL ARM] [l_rel l_arm] bridge_release
-.model bridge_release adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=720p fall_delay=720p
+.model bridge_release adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=750p fall_delay=750p
 abridge_clock [EN PHI1] [l_en l_phi1] bridge_clock
-.model bridge_clock adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1060p fall_delay=1060p
+.model bridge_clock adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1260p fall_delay=1260p
 
 * d_cosim maps each vector most significant bit first. Its delay stays below the
 * shortest output pulse, about 11 ns of select.

@@ -180,8 +180,8 @@ def amplify_sources(conversions, dac_at, vddd):
     # PHI1 and the first level start high, so every plate has a DC path at the operating point
     waves["phi1"][0] = waves["levp"][0] = (0.0, vddd)
     waves["levn"] = waves["levn"] or [(0.0, 0)]
-    # the logic holds FAST until the second PHI1 rise after enable
-    fast = [(0, vddd), (2 * PERIOD + edge, vddd), (2 * PERIOD + 2 * edge, 0)]
+    # the logic holds FAST until the fourth PHI1 rise after enable
+    fast = [(0, vddd), (4 * PERIOD + edge, vddd), (4 * PERIOD + 2 * edge, 0)]
     lines = [f"vphi1 phi1_source 0 {pwl(waves['phi1'])}", "rphi1 phi1_source phi1 50",
              f"vphi2 phi2_source 0 {pwl(waves['phi2'])}", "rphi2 phi2_source phi2 50",
              f"vinp inp_source 0 {pwl(waves['inp'])}", "rinp inp_source vinp 100",

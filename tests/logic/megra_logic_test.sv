@@ -285,7 +285,7 @@ module megra_logic_test;
     done = 4'b0000;
     bound = 1'b0;
 
-    // fast start: held while enable is low and for two clocks after the first
+    // fast start: held while enable is low and for four clocks after the first
     // PHI1 falling edge that follows enable
     phi1 = 1'b1;
     enable = 1'b0;
@@ -295,10 +295,12 @@ module megra_logic_test;
     #1;
     expect_equal(dout[9], 1, "fast start right after enable");
     phi1 = 1'b0; #1;
+    for (int clock = 1; clock < 4; clock++) begin
+      phi1 = 1'b1; #1; phi1 = 1'b0; #1;
+      expect_equal(dout[9], 1, $sformatf("fast start after %0d clocks", clock));
+    end
     phi1 = 1'b1; #1; phi1 = 1'b0; #1;
-    expect_equal(dout[9], 1, "fast start after one clock");
-    phi1 = 1'b1; #1; phi1 = 1'b0; #1;
-    expect_equal(dout[9], 0, "fast start over after two clocks");
+    expect_equal(dout[9], 0, "fast start over after four clocks");
     phi1 = 1'b1; #1; phi1 = 1'b0; #1;
     expect_equal(dout[9], 0, "fast start stays over");
     enable = 1'b0;
@@ -306,7 +308,7 @@ module megra_logic_test;
     expect_equal(dout[9], 1, "fast start again once disabled");
 
     // enable rising with a PHI1 rising edge, at the same instant or 1 ps either side:
-    // that edge is never one of the two
+    // that edge is never one of the four
     for (int edge_order = 0; edge_order < 3; edge_order++) begin
       enable = 1'b0;
       phi1 = 1'b0;
@@ -318,10 +320,12 @@ module megra_logic_test;
       endcase
       #1;
       expect_equal(dout[9], 1, "fast start on an enable edge with PHI1");
+      for (int clock = 1; clock < 4; clock++) begin
+        phi1 = 1'b0; #1; phi1 = 1'b1; #1;
+        expect_equal(dout[9], 1, $sformatf("fast start %0d clocks after an enable edge with PHI1", clock));
+      end
       phi1 = 1'b0; #1; phi1 = 1'b1; #1;
-      expect_equal(dout[9], 1, "fast start one clock after an enable edge with PHI1");
-      phi1 = 1'b0; #1; phi1 = 1'b1; #1;
-      expect_equal(dout[9], 0, "fast start over two clocks after an enable edge with PHI1");
+      expect_equal(dout[9], 0, "fast start over four clocks after an enable edge with PHI1");
     end
 
     // enable while PHI1 is low: the next rising edge is not counted either
@@ -331,10 +335,12 @@ module megra_logic_test;
     enable = 1'b1;
     #1;
     phi1 = 1'b1; #1; phi1 = 1'b0; #1;
-    phi1 = 1'b1; #1; phi1 = 1'b0; #1;
-    expect_equal(dout[9], 1, "fast start two rising edges after enable in the low phase");
+    for (int clock = 1; clock < 4; clock++) begin
+      phi1 = 1'b1; #1; phi1 = 1'b0; #1;
+      expect_equal(dout[9], 1, $sformatf("fast start %0d rising edges after a falling edge, enabled in the low phase", clock));
+    end
     phi1 = 1'b1; #1;
-    expect_equal(dout[9], 0, "fast start over at the second edge after a falling edge");
+    expect_equal(dout[9], 0, "fast start over at the fourth edge after a falling edge");
 
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
