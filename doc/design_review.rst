@@ -332,7 +332,7 @@ Two cases came out, and both changed the logic.
      - Decode ahead of the register (T1), and a clock tree of delay gates, so the
        decode has settled when the release reaches the register: 1.01 ns. The
        routed timing later showed the register's D pins 0.06 ns short of setup at
-       the slow library, so the tree now uses the longer delay gates, 1.18 ns
+       the slow library, so the tree now uses the longer delay gates, 1.18 ns (1.21 ns with the longer fast-start counter)
        (D3). At the slow library decode, setup and clock-to-Q of any edge
        register on the release exceed the budget, so flow_slack stays open.
      - flow_slack; the residue bench at both slow corners with the flow's bridge

@@ -387,7 +387,7 @@ current design are in the README, from the sign-off run.
      - Two delay gates of the shorter kind on REL gave about 0.50 ns at capture, against a 0.45 ns
        decode and 0.20 ns of setup, less REL's 0.09 ns lead.
      - The REL tree is built from the longer delay gates: setup met by 0.09 ns, release to select
-       1.18 ns instead of 1.01 ns.
+       1.18 ns instead of 1.01 ns (1.21 ns once the fast-start counter grew to three bits).
    * - A decode of two levels, kept as its own module, was no faster after routing (0.48 against
        0.45 ns), and other clock-tree buffers bought 0.05 ns only with a larger setup miss.
      - The first-level gates drive the fanout, and the zero selects need a third level.
