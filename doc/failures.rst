@@ -402,3 +402,18 @@ current design are in the README, from the sign-off run.
    * - The wider M4 of that trial failed the latch-up rule LU.a.
      - Two units of 63 fingers left their middle fingers more than 20 um from a well tie.
      - M4 drawn in six units. Not kept, with the trial.
+   * - A fast start held for eight clocks made the outputs swing between 0.16 and 1.07 V with a period
+       of about 100 ns at slow_1p08V_m40C.
+     - With CMC tied to VCTRL and the error amplifier running, CMS, the amplifier and CMC close a
+       continuous loop of high gain.
+     - The amplifier's tails are switched off during the fast start (S14N, MTD), and VCTRL settles at
+       its nominal level. The fast start lasts four PHI1 rises.
+   * - cm_settle missed 200 ns at both slow corners with alternating full-scale inputs from EN (211.85 and
+       261.85 ns on the extracted core).
+     - The bias lines come up 100 to 110 ns after EN at the slow corners, about twice as late as at
+       fast_1p32V_m40C, so no count of clocks ends the fast start just after them. At its end the
+       outputs sit at a rail, the sense capacitors kick the cascode lines by up to 0.1 V, and those
+       take about 100 ns to return on their 5 to 6 uA feeds.
+     - Four clocks of fast start with the amplifier off: 211.85 and 236.85 ns. A VCTRL-level detector
+       in the CMFB released at 112 ns and gained nothing. Still missed; a bias-ready signal from the
+       bias block and stiffer cascode lines are the next candidates.
