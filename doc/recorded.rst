@@ -882,6 +882,64 @@ sinks 12.8 %, the CM control sources 9.6 %, Rz 4.6 %, the feedback switches
 split. The total was 274.4 uV, as before. At typ_1p20V_27C the schematic and the
 extracted core read 264.2 and 263.5 uV with nearly the same split.
 
+Common mode under full-scale residues
+-------------------------------------
+
+cm_settle used to hold +0.2 V at the input, so the residue was zero and the
+outputs never swung. It now drives alternating ±0.6 V inputs from the conversion
+that EN starts, with EN rising with PHI1 at the start of the third conversion,
+and reads the CM at the end of each phase. The CMFB of commit 0ec3a87 never
+settled on that bench at slow_1p08V_85C (PHI2 ends at +18.2 and +34.2 mV) and
+took 174.4 ns at slow_1p08V_m40C, with a bump of 119 mV inside PHI2.
+
+Three causes were measured on that CMFB (``signoff sim`` with the extracted core,
+and DC decks of the error amplifier and the OTA).
+
+- The error amplifier had a pair on each output against VCM. Its gain fell from
+  1.86 (slow_1p08V_85C) to 0.095 at ±0.2 V a side, halving at about ±60 mV, so
+  it read the CM only in PHI1, where the outputs are reset.
+- The refresh level came from a replica whose zero-error level was 0.563 V
+  against the 0.594 V that the OTA needs at slow_1p08V_85C, and the step from
+  PHI1 to PHI2 followed the residue's sign (−1 or +25 mV).
+- The second stage's square law moved the CMC that the OTA needs by only
+  −0.016 mV at ±0.4 V differential.
+
+The CMFB now averages the outputs through two 100 kOhm rppd resistors onto CMS,
+which the error amplifier compares with VCM, and its refresh capacitors sample
+VCM − VCTRL at the end of PHI2, as the next stage samples. The fast start lasts
+four PHI1 rises with the amplifier's tails off. Each row below is
+``signoff sim signoff/megra.toml cm_settle`` on the extracted core.
+
+.. list-table:: cm_settle with alternating ±0.6 V inputs (ns, and the PHI2 ends once settled)
+   :header-rows: 1
+
+   * - CMFB
+     - typ_1p20V_27C
+     - slow_1p08V_85C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - commit 0ec3a87
+     - not run
+     - never settles, +18.2 / +34.2 mV
+     - 174.4, −18.3 / −3.3 mV
+     - not run
+   * - resistive sense, refresh at the end of PHI2 (commit fa60d4d)
+     - 136.85, +14.7 / −4.5 mV
+     - 211.85, −21.1 mV worst
+     - 261.85, −14.7 / −27.7 mV
+     - 136.85, −19.2 mV worst
+   * - and the fast start of four clocks with the amplifier off (commit a766fef)
+     - 161.85, +14.8 / −5.1 mV
+     - 211.85, +11.4 / −2.2 mV
+     - 236.85, −15.5 / −28.9 mV
+     - 161.85, +18.9 / −9.0 mV
+
+The steady ends of PHI2 now stay within 30 mV at every corner, but the start
+misses 200 ns at both slow corners, where the bias lines come up 100 to 110 ns
+after EN and the cascode lines, kicked by the outputs at the rail, take about
+100 ns more (``doc/failures.rst``). The CM loop's margin on ota_ac stays at 73 to
+77 deg.
+
 The 1 GOhm shunt
 ----------------
 
