@@ -345,3 +345,148 @@ Two cases came out, and both changed the logic.
      - degrades a rare conversion
      - None yet. Listed as ``select_window`` on ``signoff/pending``.
      - no run has shown it
+
+Review of the drawn core
+------------------------
+
+The stage with its OTA core drawn and extracted was read as netlists and
+waveforms: a clean clone's sign-off run, the noise bench split by device group,
+the loop bench at the specification's feedback factor, and the residue bench at
+slow_1p08V_m40C with the OTA's inner nodes saved. D1 to D7 came out of that
+reading, and D8 to D10 from reading the fixes once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ota_gain and both phase margins at every corner. The loop bench closed the
+       loop with the circuit's 400 fF of Cs, so it ran at beta 0.25 to 0.27, not
+       the 1/3 of the rows. With the bench's Cs cut to about 232 fF the phase
+       margin read 60.4 deg at fast_1p32V_m40C against the 65.7 deg printed.
+     - misstates the margin of a locked row
+     - The deck measures Cf and the summing-node capacitance at its corner, sets
+       an ideal bench Cs for beta = 1/3, and checks beta on the loop's own
+       transfer. Beyond 2 % from 1/3 it prints no loop figures. The circuit's own
+       beta, crossing and margin print beside them (``real_beta``,
+       ``real_ugf_mhz``, ``real_phase_margin_deg``).
+     - ota_ac at every corner, in both configurations: ``loop_beta`` 0.3322 to
+       0.3329, phase margin 60.6 to 68.1 deg on the extracted core.
+   * - D2
+     - cm_settle and the residue in operation. The cm_settle bench held +0.2 V at
+       the input, so the outputs never swung. Under the residue bench's
+       alternating full-scale inputs the output CM at the end of PHI2 sat up to
+       33.9 mV from VCM at slow_1p08V_85C and 49.5 mV at a crossing.
+     - blocks cm_settle in operation
+     - Measured first: the CM error amplifier's gain halved at about 60 mV of
+       swing a side, so it read the CM only in PHI1, where the outputs are
+       reset; the refresh level came from a replica 30 mV off; the second
+       stage's square law moved the needed CMC by 0.016 mV only. The CMFB now
+       averages the outputs through two 100 kOhm rppd resistors onto CMS for the
+       error amplifier, and the refresh capacitors sample VCM - VCTRL at the end
+       of PHI2. The fast start lasts four clocks with the
+       amplifier off. Once settled, every end of PHI2 stays within 30 mV at the
+       four corners, but the start still misses 200 ns at both slow corners,
+       where the bias lines come up late; listed on ``signoff/pending``.
+     - cm_settle at every corner with alternating ±0.6 V inputs from EN; the
+       residue bench's ``cm_error_max_mv`` and ``cm_drift_mv``
+   * - D3
+     - The first full-scale conversion of the residue bench at slow_1p08V_m40C.
+       The Cs bottom plates float until the DAC closes 1.5 ns into PHI2, while
+       the next stage's kick takes the output 0.19 V the wrong way. The OTA then
+       slews 90 mV past its target and creeps back, still 1.6 mV off at 11 ns.
+       The summing nodes leave virtual ground by 155 mV.
+     - degrades margin; the noise repair depends on it
+     - The path from PHI1D to the selects was timed piece by piece at
+       slow_1p08V_m40C: PHI1D 0.25 ns after PHI1 falls, the comparator 0.46 ns,
+       the release cell 0.09 ns, then the logic. No decode or register cell
+       shortened the logic (``doc/failures.rst``), and the routed timing showed
+       that the code register's D pins missed setup by 0.06 ns at the slow
+       library, so the release tree now uses the longer delay gates and release
+       to select is 1.21 ns instead of 1.01 ns. A trial with 0.76 ns gave
+       0.38 mV less residue error at slow_1p08V_m40C, which a register of the raw
+       comparator bits with a monotone decode behind it could reach (not built).
+       The first stage's part is D8.
+     - residue bench ``dac_delay_max_ns`` at every corner; ``make stretched`` at
+       both slow corners for the settling share; ``dac_timing`` and
+       ``flow_slack`` on ``signoff/pending``
+   * - D4
+     - Noise on the extracted core. The extraction renumbers every device, so the
+       noise bench's groups read 92 to 97 % "ota_other" on the signed-off view.
+     - hides the noise budget
+     - Groups come from each device's terminal nets in the deck that ran, a table
+       of rules in ``benches/post/noise.py``. A device of the OTA that fits no
+       rule stops the script.
+     - noise bench at every corner; ``tests/test_noise.py`` and
+       ``tests/test_netlist.py`` with an extracted and a schematic case.
+   * - D5
+     - Noise at three of four corners after three attempts (274.4 uV at
+       slow_1p08V_85C, 263.5 at typical, 252.4 at fast_1p32V_m40C). The first
+       stage's current sources made 2.5 times the input pair's noise, because the
+       top sources carry the pair's current plus the cascode current in the 0.43
+       to 0.49 V between VDDA and the second stage's gate.
+     - blocks noise
+     - A fourth attempt changed the first stage. An NMOS pair with its CM control
+       in a share of the tail read 282.5 uV at slow_1p08V_85C on the schematic,
+       and a PMOS pair folding into NMOS sinks 321.0 uV, against 275.3 uV for the
+       drawn stage. Neither was taken, and the row stays on ``signoff/pending``
+       with its best figures.
+     - noise bench at every corner with each group's share; the fourth attempt in
+       ``doc/recorded.rst``
+   * - D6
+     - Residue offset under mismatch. With the transistors' mismatch alone the
+       offset sigma was 7.74 mV (30 samples at typical, schematic) against 6 mV,
+       and the 60/0.25 um pair accounts for about 5.3 mV of it.
+     - degrades yield at the range ends
+     - The target stands. The kit's threshold figures give 5.57 mV at the residue
+       for the drawn stage and 4.14 mV for the PMOS pair that lost on noise. No
+       mismatch run used the extracted core, because 30 samples of the residue
+       bench take about 15,000 CPU seconds.
+     - ``make mismatch`` (schematic); the ``mismatch`` row of ``signoff/pending``
+   * - D7
+     - Every whole-stage bench shunts each node by 1 GOhm, because the operating
+       point with the extracted core does not converge at slow_1p08V_m40C without
+       it. Its effect on the CMFB's capacitors and the bias start was not known.
+     - unknown until measured
+     - Measured once at typ_1p20V_27C: no residue moved by more than 5 uV and no
+       CM reading of cm_settle by more than 2.1 mV, so the shunt stays.
+     - a recorded run, ``doc/recorded.rst``
+   * - D8
+     - A full-scale residue at the slow corners. The DAC step moves the summing
+       nodes by about 0.15 V, and the pair steers most of its half current into
+       one folding node. The residue bench now shows the cascodes at 0.87 uA of
+       209 uA at slow_1p08V_m40C and 60.7 of 375 uA at slow_1p08V_85C.
+     - degrades settling and the CM in operation
+     - A resizing with a smaller tail and sinks at 1.4 to 1.5 times the tail's
+       half held the cascodes at 35 % or more of their current, but cost 9.4 uV
+       of noise and 0.5 mV of residue error at slow_1p08V_m40C on the extracted
+       core. The drawn sizes stay, and the item is listed.
+     - residue bench ``cascode_min_ua`` at every corner; ``cascode`` on
+       ``signoff/pending``
+   * - D9
+     - cm_settle's reading under full-scale inputs. Read on the continuous
+       waveform the CM never stays inside 30 mV, because every PHI2 carries an
+       in-phase bump of up to 70 mV (slow_1p08V_m40C), while the next stage
+       samples at the end of PHI2. A planted fault on a 15-conversion bench would
+       rerun it at every corner.
+     - blocks cm_settle by its reading; CI time
+     - The bench keeps the sampled reading: the first end of a phase after which
+       every later end of a phase is within 30 mV, with EN rising with PHI1 at
+       the start of the third conversion. It prints the worst end of PHI2 after
+       that (``cm_error_phase2_worst_mv``) and the largest excursion inside PHI2
+       (``cm_excursion_phase2_mv``). No planted fault runs on it.
+     - cm_settle at every corner; ``tests/test_cm_settle.py``
+   * - D10
+     - Noise at slow transistors, 1.08 V and 85 C with best-case passives (a
+       crossing). The sampled term is about 232 uV there, which leaves 93 uV for
+       the amplify phase, while the terms outside the first stage (second stage,
+       Rz, PHI2 switches) make about 95 uV and the input pair alone about 94 uV.
+     - blocks noise at that crossing for any first stage
+     - None within 5 mW. The crossing stays listed with this arithmetic. The
+       fourth attempt aimed at slow_1p08V_85C with Cp at or below 165 fF.
+     - ``make crossings``; the ``crossings`` row of ``signoff/pending``
