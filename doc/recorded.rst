@@ -1145,7 +1145,12 @@ Mismatch
 --------
 
 ``make mismatch`` runs the residue bench on mismatch samples through
-``benches/mismatch.toml``. Its two rows hold the residue at +-0.6 V within 1.05 Vref
+``benches/mismatch.toml``, which now simulates the extracted OTA core as the
+sign-off does (the partial runs mark the extracted devices with ``mm_ok=0`` as
+well). Every figure below is from the schematic of commit 02a7944. No run on the
+extracted core has been made, because 30 samples of the residue bench take about
+15,000 CPU seconds for each of the three runs; a two-sample run of
+``make mismatch-mos`` checked only that the extracted netlists carry the marks. Its two rows hold the residue at +-0.6 V within 1.05 Vref
 in every sample and the sigma of the residue offset within 6 mV, the target that S1
 of the design review sets for the OTA offset at the residue. The residue offset is
 the residue at zero input less its ideal value (``offset_mv``), and its sigma is the
