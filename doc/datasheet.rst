@@ -329,6 +329,12 @@ with the transistors of the same corner, and the pipeline rows are model figures
      - 72.89
      - 72.77
 
+The design has changed since that run (the CMFB, the fast start, the release
+tree, the loop bench at a feedback factor of 1/3 and the cm_settle bench), and no
+clean-clone run of the present revision has passed. ``doc/recorded.rst`` gives
+the figures of the failed run of commit 2264d4e and of the single-corner runs
+after it.
+
 Three rows miss. The noise estimate misses 250 uV at three corners: at
 slow_1p08V_85C the sampled term alone is 205.5 uV and the amplify phase 181.8 uV,
 and the OTA's first stage that would bring it down is the next change to the

@@ -882,6 +882,77 @@ sinks 12.8 %, the CM control sources 9.6 %, Rz 4.6 %, the feedback switches
 split. The total was 274.4 uV, as before. At typ_1p20V_27C the schematic and the
 extracted core read 264.2 and 263.5 uV with nearly the same split.
 
+Sign-off of the drawn-core review
+---------------------------------
+
+The clean-clone ``.ci/run`` of commit 2264d4e (empty HOME, no shared folder
+beside it) took 60.5 minutes and exited 1: ``signoff run signoff/megra.toml``
+ended ``SIGNOFF FAIL`` and ``signoff/ota_core.toml`` ``SIGNOFF PASS``. Other runs
+shared the machine during it (two stretched residue runs and the noise and
+cm_settle crossings). Its figures, extracted OTA core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_85C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - residue error (mV)
+     - 0.490
+     - 0.471
+     - 1.642
+     - no value
+   * - ota_ac at beta = 1/3: loop_beta, gain, margin, CM margin
+     - 0.3331, 71.78 dB, 64.63 deg, 77.32 deg
+     - 0.3332, 69.59 dB, 67.47 deg, 76.69 deg
+     - 0.3333, 73.84 dB, 66.83 deg, 73.29 deg
+     - 0.3330, 73.54 dB, 61.34 deg, 77.01 deg
+   * - ota_ac at the circuit's beta: beta, crossing, margin
+     - 0.271, 194.0 MHz, 68.9 deg
+     - 0.276, 152.4 MHz, 70.8 deg
+     - 0.277, 147.6 MHz, 70.2 deg
+     - 0.263, 246.6 MHz, 66.8 deg
+   * - cm_settle (ns), worst end of PHI2 after settling (mV)
+     - 161.85, -27.1
+     - 211.85, -15.4
+     - 236.85, -29.1
+     - no value
+   * - noise (uV rms)
+     - 266.1
+     - 276.7
+     - 229.8
+     - 255.0
+   * - model against transistors (mV)
+     - no value
+     - 0.288
+     - 1.636
+     - no value
+   * - smallest cascode current in PHI2, of its settled value (uA)
+     - 24.7 of 382
+     - 68.4 of 374
+     - 1.38 of 208
+     - no value
+
+Power was 4.061 mW, flow_slack -0.4996 ns, the logic bench and the reset test
+clean, and every overrange and function row met. It failed on three things.
+
+- The PHI1 bridge of ``spice/logic.sp`` carried the routed path from PHI1 to
+  FAST (1.72 ns less the output's 0.46 ns), which grew with the four-clock
+  counter and the PHI1 tree of longer delay gates. The select register's clear
+  then ended after REL at fast_1p32V_m40C, no DAC select rose, and the residue,
+  cm_settle and model benches gave no value there. The bridge now carries the
+  path to the register's reset pins, 0.81 ns. ``signoff sim`` afterwards gave
+  0.468 mV of residue error and 161.85 ns of cm_settle at fast_1p32V_m40C, and
+  1.656 mV at slow_1p08V_m40C.
+- The model's two clip conversions asked for 1.2 V, which the OTA reaches at
+  1.2 V of supply, so the model bench stopped at typ_1p20V_27C. They now ask for
+  2 V with the DAC on the wrong side. @@MODELTYP@@
+- Three of the five supply_tone samples passed the 30-minute time-out, where the
+  last passing run took about 21 minutes a sample on an otherwise idle machine.
+  They were not run again.
+
 Common mode under full-scale residues
 -------------------------------------
 
@@ -1133,13 +1204,37 @@ specification's 1.05 Vref.
 Stretched amplify phase
 -----------------------
 
-``make stretched`` runs the residue bench at slow_1p08V_85C with PHI2 and the
-period 10 ns longer (``benches/residue_stretched.sp``, R10). Its largest residue
-error is 0.266 mV (schematic), against 0.262 mV for the residue bench at the same
-corner in the sign-off run, so the error at the end of the normal PHI2 is the
-static error from the OTA's finite gain and the settling error is below the
-difference of these runs. The output common mode drifts by 17.2 mV over the run
-(``cm_drift_mv``) and reaches 11.6 mV from VCM at the end of PHI2.
+``make stretched`` runs the residue bench at both slow corners with PHI2 and the
+period 10 ns longer (``benches/residue_stretched.sp``, R10), on the extracted OTA
+core. The error left at the end of a PHI2 that long is static (the OTA's finite
+gain and the charge errors), so the difference from the residue bench's figure at
+the same corner is the settling share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - slow_1p08V_85C
+     - slow_1p08V_m40C
+   * - drawn core of commit 64f3b0d, stretched
+     - 0.643 mV
+     - 0.405 mV
+   * - the same, residue bench (clean-clone sign-off run of commit 4ad2df1)
+     - 0.616 mV
+     - 1.228 mV
+   * - commit 2264d4e (resistive CM sense, longer release tree), stretched
+     - 0.553 mV
+     - 0.372 mV
+   * - the same, residue bench
+     - 0.471 mV (``signoff sim`` on commit de704ba, before the fast start of four clocks)
+     - 1.642 mV (clean-clone run of commit 2264d4e)
+
+At slow_1p08V_85C the error is static. At slow_1p08V_m40C about two thirds of it
+is unsettled at the end of the normal PHI2: the large-signal recovery of the OTA's
+first stage after a full-scale step (design review D3 and D8), which the later
+DAC of the longer release tree lengthens. In the stretched runs the DAC closed
+1.85 ns into PHI2 at slow_1p08V_m40C, and the cascodes still fell to 1.4 uA of
+215 uA at the -0.6 V input.
 
 Mismatch
 --------

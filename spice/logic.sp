@@ -9,10 +9,13 @@
 *   rel to the clock pin of select[4], release to register     0.75 ns
 *   rel to dout[4], release to the zero select of half B       1.21 ns
 *   phi1 to dout[9], PHI1 to FAST                              1.72 ns
+*   phi1 to the reset pins of the select register               0.81 ns (6_paths_slow.rpt)
 * The code bits and REL enter with their own path to the register, and d_cosim
 * carries the rest of the release path, 1.21 - 0.75 - 0.05 ns, where the last 50 ps
-* are the output ramp up to mid-supply. PHI1 and EN get 1.72 ns less the same
-* 0.46 ns.
+* are the output ramp up to mid-supply. PHI1 and EN carry the path to the
+* select register's reset pins, 0.81 ns, because the clear must end before REL
+* reaches that register at every corner. FAST then leaves the logic about 0.45 ns
+* earlier than the routed logic gives, which is nothing against its 100 ns.
 *
 * ARM is bridged but drives nothing in the logic. The select register is cleared in
 * PHI1, so no select pulse of the previous code exists to be dropped here.
@@ -21,7 +24,7 @@ abridge_code [A0 A1 A2 A3] [l_a0 l_a1 l_a2 l_a3] bridge_code
 abridge_release [REL ARM] [l_rel l_arm] bridge_release
 .model bridge_release adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=750p fall_delay=750p
 abridge_clock [EN PHI1] [l_en l_phi1] bridge_clock
-.model bridge_clock adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1260p fall_delay=1260p
+.model bridge_clock adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=810p fall_delay=810p
 
 * d_cosim maps each vector most significant bit first. Its delay stays below the
 * shortest output pulse, about 11 ns of select.

@@ -106,7 +106,7 @@ def test_amplify_parameters_take_the_smaller_swing_in_either_order():
     assert found["swing"] == pytest.approx(0.71)
 
 
-@pytest.mark.parametrize("clips", [(1.19, -0.8), (0.8, 0.8)])
+@pytest.mark.parametrize("clips", [(1.95, -0.8), (0.8, 0.8)])
 def test_amplify_parameters_fail_where_the_output_did_not_clip(clips):
     rows, steps = amplify_records(clips=clips)
     with pytest.raises(run.BenchError):

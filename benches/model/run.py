@@ -146,9 +146,10 @@ AMPLIFY_CONVERSIONS = [(-0.6, -2, True), (0.6, 2, True), (0.6, 2, True), (-0.6, 
                        (0.0, 0, False), (0.0, 0, False), (0.4, 2, False), (0.4, 2, False),
                        (-0.4, -2, False), (-0.4, -2, False), (0.2, 1, False), (0.2, 1, False),
                        (-0.2, -1, False), (-0.2, -1, False)]
-# Two conversions at the last, asked for 1.2 V of residue with the DAC at zero, so
-# that the output stops where the OTA runs out of swing. The model clips there.
-CLIP_CONVERSIONS = [(0.6, 0, False), (-0.6, 0, False)]
+# Two conversions at the last, asked for 2 V of residue with the DAC on the wrong
+# side, more than either rail allows, so that the output stops where the OTA runs
+# out of swing. The model clips there.
+CLIP_CONVERSIONS = [(0.6, -2, False), (-0.6, 2, False)]
 
 
 def amplify_sources(conversions, dac_at, vddd):

@@ -62,6 +62,8 @@ The figures below come from one sign-off run of commit 4ad2df1, made by `.ci/run
 | pipeline_dnl | ≤ 0.5 | LSB | schematic | 0.1875 | 0.2656 | 0.1875 | 0.1719 |
 | pipeline_sndr | ≥ 62 | dB | schematic | 72.67 | 72.58 | 72.89 | 72.77 |
 
+The design has changed since that run, and no clean-clone run of the present revision has passed. The changes are a CMFB with a resistive CM sense and a refresh at the end of PHI2, a fast start of four clocks, a release tree that waits for the decode, the loop bench at a feedback factor of 1/3, and a cm_settle bench with alternating full-scale inputs. The clean-clone `.ci/run` of commit 2264d4e (empty HOME, 60.5 minutes) ended `SIGNOFF FAIL` for megra and `SIGNOFF PASS` for ota_core. At 1/3 the loop rows read 69.6 to 73.8 dB of gain, 61.3 to 67.5 deg of margin and 73.3 to 77.3 deg of CM margin, and the noise 266.1, 276.7, 229.8 and 255.0 uV, power 4.061 mW and flow_slack -0.4996 ns (configured and extracted core as above). It failed on three things, mended afterwards and checked only with single-corner runs (`doc/recorded.rst`, sign-off of the drawn-core review). The PHI1 bridge carried the logic's path to FAST instead of the one to the select register's reset, so at fast_1p32V_m40C no DAC select rose and the residue and cm_settle benches gave no value there. The model's clip conversions did not clip at 1.2 V. Three of the five supply_tone samples passed their 30-minute time-out while other runs shared the machine.
+
 Three rows miss, and each stands in `signoff/pending` with its analysis. The noise estimate misses 250 uV at three corners (at slow_1p08V_85C the sampled term alone is 205.5 uV). The model misses the transistors by 1.14 mV at slow_1p08V_m40C, at the ±0.6 V inputs, where a full-scale step throws the OTA's first stage out of its linear range; its other points there and every point of the other corners are within 0.30 mV. The routed logic misses its 0.8 ns budget by 0.298 ns at the kit's slow library (1.08 V, 125 C). The datasheet, `doc/datasheet.rst`, gives the secondary figures of the same run, power by supply, the plots, the crossing and mismatch runs and the planted faults.
 
 The noise row is an estimate, because ngspice has no periodic noise analysis. It adds `.noise` of the amplify phase to the sampled term 2kT(Cs + Cf + Cp)/Cs^2, where the noise deck measures Cs, Cf and the summing-node capacitance Cp at its own corner with antiphase currents into both summing nodes. The leakage of the open top-plate switches is integrated only above 2 MHz, because PHI1 resets that node every 25 ns, while every other device, the OTA's 1/f noise included, counts from 1 kHz.
