@@ -948,7 +948,8 @@ clean, and every overrange and function row met. It failed on three things.
   1.656 mV at slow_1p08V_m40C.
 - The model's two clip conversions asked for 1.2 V, which the OTA reaches at
   1.2 V of supply, so the model bench stopped at typ_1p20V_27C. They now ask for
-  2 V with the DAC on the wrong side. @@MODELTYP@@
+  2 V with the DAC on the wrong side. ``signoff sim`` afterwards gave 0.235 mV
+  at typ_1p20V_27C, with a measured swing of 1.18 V.
 - Three of the five supply_tone samples passed the 30-minute time-out, where the
   last passing run took about 21 minutes a sample on an otherwise idle machine.
   They were not run again.
