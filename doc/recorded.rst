@@ -1838,8 +1838,9 @@ bench's 33 inputs and compares the residues. The block runs are:
   with PHI2 stretched by 20 ns, and zero residues at every code with both levels
   of the next stage, for the offset, each DAC level's error, the gain at full
   swing, the kick, its remainder at the end of PHI2, and the slew rate. Its last
-  two conversions ask for 1.2 V of residue with the DAC at zero, and the smaller
-  of the two ends of PHI2 is the output swing, where the model clips.
+  two conversions ask for 2 V of residue with the DAC on the wrong side, beyond
+  either rail, and the smaller of the two ends of PHI2 is the output swing, where
+  the model clips.
 
 The swing used to be taken as 0.15 V from either rail on each side, 0.66 V
 differential at 1.08 V. Measured, it is 0.95 V at slow_1p08V_m40C
