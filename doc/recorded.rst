@@ -944,8 +944,9 @@ clean, and every overrange and function row met. It failed on three things.
   then ended after REL at fast_1p32V_m40C, no DAC select rose, and the residue,
   cm_settle and model benches gave no value there. The bridge now carries the
   path to the register's reset pins, 0.81 ns. ``signoff sim`` afterwards gave
-  0.468 mV of residue error and 161.85 ns of cm_settle at fast_1p32V_m40C, and
-  1.656 mV at slow_1p08V_m40C.
+  0.468 mV of residue error, 161.85 ns of cm_settle, 0.9998 Vref of overrange
+  residue and no wrong code on the ramp at fast_1p32V_m40C, and 1.656 mV of
+  residue error at slow_1p08V_m40C.
 - The model's two clip conversions asked for 1.2 V, which the OTA reaches at
   1.2 V of supply, so the model bench stopped at typ_1p20V_27C. They now ask for
   2 V with the DAC on the wrong side. ``signoff sim`` afterwards gave 0.235 mV
