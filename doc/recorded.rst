@@ -952,8 +952,10 @@ clean, and every overrange and function row met. It failed on three things.
   2 V with the DAC on the wrong side. ``signoff sim`` afterwards gave 0.235 mV
   at typ_1p20V_27C, with a measured swing of 1.18 V.
 - Three of the five supply_tone samples passed the 30-minute time-out, where the
-  last passing run took about 21 minutes a sample on an otherwise idle machine.
-  They were not run again.
+  last passing run took about 21 minutes a sample. Two samples run afterwards
+  with ``signoff sim --samples 2`` on commit 17e12e4, with four other runs on the
+  machine, took 986 and 1000 CPU seconds and read 0.098 and 0.101 mV against
+  0.5. The five-sample row was not run again.
 
 Common mode under full-scale residues
 -------------------------------------
