@@ -329,23 +329,39 @@ with the transistors of the same corner, and the pipeline rows are model figures
      - 72.89
      - 72.77
 
-The design has changed since that run (the CMFB, the fast start, the release
-tree, the loop bench at a feedback factor of 1/3 and the cm_settle bench), and no
-clean-clone run of the present revision has passed. ``doc/recorded.rst`` gives
-the figures of the failed run of commit 2264d4e and of the single-corner runs
-after it.
+Three rows of the table read better at their worst corner than the present
+revision does (the table's ota_phase_margin came from a loop at the circuit's own
+feedback factor of 0.25 to 0.27, not the row's 1/3; design review D1), whose
+figures, in the table's corner order with the extracted OTA core and the other
+cells schematic, are residue_error 0.490 and 0.471 mV (clean-clone run of commit
+2264d4e) and 1.656 and 0.468 mV (``signoff sim`` on commit 17e12e4),
+ota_phase_margin 64.63, 67.47, 66.83 and 61.34 deg at the row's feedback factor
+of 1/3 (commit 2264d4e, OTA core alone), and cm_settle 161.85, 211.85 and
+236.85 ns (commit 2264d4e) and 161.85 ns (``signoff sim`` on commit 17e12e4),
+which misses 200 ns at both slow corners.
 
-Three rows miss. The noise estimate misses 250 uV at three corners: at
-slow_1p08V_85C the sampled term alone is 205.5 uV and the amplify phase 181.8 uV,
-and the OTA's first stage that would bring it down is the next change to the
-design. The model misses the transistors by 1.14 mV at slow_1p08V_m40C, at the
-±0.6 V inputs, where a full-scale step throws the OTA's first stage out of its
-linear range and leaves 1.3 to 2.2 mV unsettled at the end of PHI2; the model's
-slewing and two-pole settling do not describe that recovery. The routed logic
-misses its timing budget by 0.298 ns at the kit's slow library (1.08 V, 125 C).
-Each stands on ``signoff/pending`` with its analysis.
+The design has changed since the run of the table (the CMFB, the fast start, the
+release tree, the loop bench at a feedback factor of 1/3 and the cm_settle
+bench), and no clean-clone run of the present revision is recorded.
+``doc/recorded.rst`` gives the figures of the failed run of commit 2264d4e and of
+the single-corner runs after it.
 
-More figures of the same run, printed by the benches:
+Four rows miss. The noise estimate misses 250 uV at three corners: at
+slow_1p08V_85C the sampled term alone is about 206 uV and the amplify phase about
+182 uV, and four recorded attempts, the last with another first stage, did not
+bring it down. The model misses the transistors by 1.64 mV at slow_1p08V_m40C
+(clean-clone run of commit 2264d4e), at the ±0.6 V inputs, where a full-scale
+step turns the OTA's cascodes off and leaves over 1 mV unsettled at the end of
+PHI2; the model's slewing and two-pole settling do not describe that recovery.
+The routed logic misses its timing budget by 0.500 ns at the kit's slow library
+(1.08 V, 125 C). cm_settle misses 200 ns at both slow corners, 211.85 ns at
+slow_1p08V_85C and 236.85 ns at slow_1p08V_m40C (clean-clone run of commit
+2264d4e), and it fails at fast transistors, 1.32 V and 85 C, a crossing of the
+stated supply and temperature ranges where the row binds; ``make crossings`` does
+not run that corner, so no run of the project's gives a figure there. Each stands
+on ``signoff/pending`` with its analysis.
+
+More figures of the table's run (commit 4ad2df1), printed by the benches:
 
 .. list-table::
    :header-rows: 1
@@ -355,7 +371,8 @@ More figures of the same run, printed by the benches:
      - slow_1p08V_85C
      - slow_1p08V_m40C
      - fast_1p32V_m40C
-   * - loop crossing and margin at the stage's own feedback factor (noise deck)
+   * - loop crossing and margin at the stage's own feedback factor (noise deck:
+       voltage injection at the OTA output, which reads the margin high)
      - 155 MHz, 70.6 deg
      - 126 MHz, 72.0 deg
      - 124 MHz, 68.3 deg
@@ -404,22 +421,23 @@ More figures of the same run, printed by the benches:
 Power by supply
 ~~~~~~~~~~~~~~~
 
-At typical, converting at 40 MS/s (power bench, same run): 3.54 mW from VDDA,
-0.51 mW from VDDD and 1.6 uW from the reference pins, 4.05 mW in all against the
-5 mW of the specification.
+At typical, converting at 40 MS/s (power bench, run of commit 4ad2df1): 3.54 mW
+from VDDA, 0.51 mW from VDDD and 1.6 uW from the reference pins, 4.05 mW in all
+against the 5 mW of the specification.
 
 Plots
 ~~~~~
 
-Each plot is made by ``make datasheet-plots RUN=...`` from the run above
-(extracted OTA core, the other cells schematic), and names its run folder and
-the view of each cell at its foot.
+Each plot is made by ``make datasheet-plots RUN=...`` from the run of commit
+4ad2df1 (extracted OTA core, the other cells schematic), and names its run folder
+and the view of each cell at its foot.
 
 .. figure:: residue_error.png
 
-   Residue error against the input at each corner (residue bench). The worst
-   point, 1.23 mV at slow_1p08V_m40C, is the +0.6 V input that follows a zero
-   residue.
+   Residue error against the input at each corner (residue bench, run of commit
+   4ad2df1). Its worst point, 1.23 mV at slow_1p08V_m40C, is the +0.6 V input,
+   which follows -0.6 V. The present revision reads 1.656 mV there (``signoff
+   sim`` on commit 17e12e4).
 
 .. figure:: ramp.png
 
@@ -428,7 +446,8 @@ the view of each cell at its foot.
 .. figure:: loop_gain.png
 
    The OTA's differential loop gain and phase (ota_ac bench), with the crossing
-   and the margin of each corner.
+   and the margin of each corner, at the circuit's own feedback factor of 0.25 to
+   0.27 that the bench of commit 4ad2df1 ran, not the 1/3 of the rows.
 
 .. figure:: noise_budget.png
 
@@ -438,7 +457,9 @@ the view of each cell at its foot.
 .. figure:: common_mode.png
 
    Output common mode at the end of each phase after EN (cm_settle bench), with
-   the 30 mV band and the 200 ns line.
+   the 30 mV band and the 200 ns line. The bench of commit 4ad2df1 held +0.2 V at
+   the input; with the present bench's alternating full-scale inputs cm_settle
+   misses 200 ns at both slow corners (Known limits).
 
 .. figure:: supply_tone.png
 
@@ -457,25 +478,27 @@ sampled kT/C noise 2kT(Cs + Cf + Cp)/Cs², four thresholds with their offsets, t
 product logic for bubble correction and the DAC selects, the charge balance of Cs,
 Cf and Cp with the OTA's gain (falling towards full swing), the offset, each DAC
 level's error and the remainder of the next stage's kick, and settling from the
-moment the DAC closes (slewing, then a two-pole loop from the measured crossing and
-margin). The model bench measures every parameter at its corner from block runs and
-compares the model with the transistor stage on the residue bench's 33 inputs
-(``doc/recorded.rst``, stage model). In the run above the largest difference was
-0.26, 0.24, 1.14 and 0.16 mV (typical, slow hot, slow cold, fast).
+moment the DAC closes (slewing, then a two-pole loop from the crossing and margin
+that the noise deck measures with a voltage injection at the OTA output, which
+reads the margin high). The model bench measures every parameter at its corner
+from block runs and compares the model with the transistor stage on the residue
+bench's 33 inputs (``doc/recorded.rst``, stage model). In the run of commit
+4ad2df1 the largest difference was 0.26, 0.24, 1.14 and 0.16 mV (typical, slow
+hot, slow cold, fast); the present revision's miss is given above.
 
 The same bench runs a 12-bit pipeline model around the stage model: a 3.5-bit
 first stage whose decision levels are dithered by ±Vref/8, MEGRA, six ideal
 1.5-bit stages and a 2-bit flash. With a 262,144-sample ramp and a 65,536-point
 sine it gave a largest \|DNL\| of 0.19, 0.27, 0.19 and 0.17 LSB and an SNDR of
 72.7, 72.6, 72.9 and 72.8 dB (model figures). ``make pipeline`` with the typical
-parameters of the run above gave 0.19 LSB and 72.7 dB, and 16.7 LSB and 38.1 dB
-with MEGRA's outer comparators taken out under the same dither: without them the
-residue leaves ±Vref for about 28 % of the samples.
+parameters of the run of commit 4ad2df1 gave 0.19 LSB and 72.7 dB, and 16.7 LSB
+and 38.1 dB with MEGRA's outer comparators taken out under the same dither:
+without them the residue leaves ±Vref for about 28 % of the samples.
 
 .. figure:: pipeline_dnl.png
 
    DNL of the pipeline model (``make pipeline`` with the typical parameters of
-   the run above).
+   the run of commit 4ad2df1).
 
 .. figure:: pipeline_spectrum.png
 
@@ -493,19 +516,20 @@ best-case capacitors (314.9 and 309.5 uV), and there the settled CM of PHI2 ende
 typ_1p20V_27C gave a residue offset sigma of 5.40 mV and a largest residue of
 1.0255 Vref at ±0.6 V (5.27 mV and 1.0250 Vref at slow_1p08V_85C), within the
 6 mV and 1.05 Vref targets, but the transistors' mismatch alone gave 7.74 mV and
-1.0445 Vref.
+1.0445 Vref. The noise and cm_settle crossings were run again on commit 2264d4e,
+and ``signoff/pending`` (crossings) gives their figures.
 
 Planted faults
 --------------
 
-Each fault is a patch applied to a copy of the project. In the run above signoff
-caught ``miller_halved`` (ota_phase_margin), ``startup_on_wrong_node``
-(startup), ``majority_wrong_neighbour`` (the logic bench) and, in the drawn core's
-configuration, ``well_tie_on_vss`` (LVS). ``top_plate_late`` (the MDAC's
-top-plate switches on the delayed sample clock) runs only with ``--release``,
-because it reruns the model bench at every corner; in a recorded run at
-typ_1p20V_27C it moved the model's difference from 0.35 to 0.70 mV, past the
-0.5 mV limit.
+Each fault is a patch applied to a copy of the project. In the run of commit
+4ad2df1 signoff caught ``miller_halved`` (ota_phase_margin),
+``startup_on_wrong_node`` (startup), ``majority_wrong_neighbour`` (the logic
+bench) and, in the drawn core's configuration, ``well_tie_on_vss`` (LVS).
+``top_plate_late`` (the MDAC's top-plate switches on the delayed sample clock)
+runs only with ``--release``, because it reruns the model bench at every corner;
+in a recorded run at typ_1p20V_27C it moved the model's difference from 0.35 to
+0.70 mV, past the 0.5 mV limit.
 
 Known limits
 ------------
@@ -513,15 +537,20 @@ Known limits
 Every item below stands on ``signoff/pending`` with its figures:
 
 - noise above 250 uV at typical, slow_1p08V_85C and fast_1p32V_m40C;
-- model agreement at slow_1p08V_m40C (1.14 mV);
-- the logic's timing at the kit's slow library (−0.298 ns), and a DAC that
-  closes up to 1.65 ns into PHI2 against a 1.0 ns budget;
+- model agreement at slow_1p08V_m40C (1.64 mV);
+- the logic's timing at the kit's slow library (−0.500 ns), and a DAC that
+  closes up to 1.86 ns into PHI2 against a 1.0 ns budget;
+- cm_settle at both slow corners (211.85 and 236.85 ns against 200 ns), and at
+  fast transistors, 1.32 V and 85 C, where it fails and no run of the project's
+  gives a figure;
 - a comparator resolving inside the code register's setup window, which only the
   bound can cause, could leave D and the DAC disagreeing for that conversion;
 - the residue offset from the transistors' mismatch alone (7.74 mV sigma against
   6 mV), measured on the schematic only;
 - the comparator's decision at 0.1 mV of overdrive (about 1 ns at the slow
-  corners against 0.5 ns), the loop's crossing at slow_1p08V_m40C (146 MHz
+  corners against 0.5 ns), the loop's crossing at slow_1p08V_m40C (147.6 MHz
   against 150 MHz), the bias start-up time, and the output CM's error and drift
-  under full-scale residues (up to 34 mV at slow_1p08V_85C);
-- the noise and CM misses at the crossings with best-case capacitors.
+  under full-scale residues (up to 29.1 mV of error and 43.2 mV of drift at
+  slow_1p08V_m40C);
+- the OTA's cascodes, which nearly turn off on every ±0.6 V conversion;
+- the noise and cm_settle misses at the crossings.

@@ -490,3 +490,10 @@ reading, and D8 to D10 from reading the fixes once more.
      - None within 5 mW. The crossing stays listed with this arithmetic. The
        fourth attempt aimed at slow_1p08V_85C with Cp at or below 165 fF.
      - ``make crossings``; the ``crossings`` row of ``signoff/pending``
+   * - D11
+     - README and datasheet tables from commit 4ad2df1 read better than this
+       revision, cm_settle was left out of the misses, and the noise deck's
+       voltage-only loop reads high.
+     - misleads readers
+     - Present figures added, loop row qualified.
+     - the documents
