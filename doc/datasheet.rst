@@ -346,8 +346,8 @@ bench), and no clean-clone run of the present revision is recorded.
 ``doc/recorded.rst`` gives the figures of the failed run of commit 2264d4e and of
 the single-corner runs after it.
 
-Four rows miss. The noise estimate misses 250 uV at three corners: at
-slow_1p08V_85C the sampled term alone is about 206 uV and the amplify phase about
+Four rows miss. The noise estimate misses 250 uV at three corners (clean-clone
+run of commit 2264d4e): at slow_1p08V_85C the sampled term alone is about 206 uV and the amplify phase about
 182 uV, and four recorded attempts, the last with another first stage, did not
 bring it down. The model misses the transistors by 1.64 mV at slow_1p08V_m40C
 (clean-clone run of commit 2264d4e), at the ±0.6 V inputs, where a full-scale

@@ -64,9 +64,9 @@ The figures below come from one sign-off run of commit 4ad2df1, made by `.ci/run
 
 Three rows of the table read better at their worst corner than the present revision does (the table's ota_phase_margin came from a loop at the circuit's own feedback factor of 0.25 to 0.27, not the row's 1/3; design review D1), whose figures, in the table's corner order with the extracted OTA core and the other cells schematic, are residue_error 0.490 and 0.471 mV (clean-clone run of commit 2264d4e) and 1.656 and 0.468 mV (`signoff sim` on commit 17e12e4), ota_phase_margin 64.63, 67.47, 66.83 and 61.34 deg at the row's feedback factor of 1/3 (commit 2264d4e, OTA core alone), and cm_settle 161.85, 211.85 and 236.85 ns (commit 2264d4e) and 161.85 ns (`signoff sim` on commit 17e12e4), which misses 200 ns at both slow corners.
 
-The design has changed since the run of the table, and no clean-clone run of the present revision is recorded. The changes are a CMFB with a resistive CM sense and a refresh at the end of PHI2, a fast start of four clocks, a release tree that waits for the decode, the loop bench at a feedback factor of 1/3, and a cm_settle bench with alternating full-scale inputs. The clean-clone `.ci/run` of commit 2264d4e (empty HOME, 60.5 minutes) ended `SIGNOFF FAIL` for megra and `SIGNOFF PASS` for ota_core. At 1/3 the loop rows read 69.6 to 73.8 dB of gain and 73.3 to 77.3 deg of CM margin, and the noise 266.1, 276.7, 229.8 and 255.0 uV, power 4.061 mW and flow_slack -0.4996 ns (configured and extracted core as above). It failed on three things (`doc/recorded.rst`, sign-off of the drawn-core review), the first two mended in commit 17e12e4 and checked there only with single-corner runs. The PHI1 bridge carried the logic's path to FAST instead of the one to the select register's reset, so at fast_1p32V_m40C no DAC select rose and the residue and cm_settle benches gave no value there. The model's clip conversions did not clip at 1.2 V. Three of the five supply_tone samples passed their 30-minute time-out while other runs shared the machine; two samples run afterwards with `signoff sim` took about 1,000 CPU seconds each, and the five-sample row was not run again.
+The design has changed since the run of the table, and no clean-clone run of the present revision is recorded. The changes are a CMFB with a resistive CM sense and a refresh at the end of PHI2, a fast start of four clocks, a release tree that waits for the decode, the loop bench at a feedback factor of 1/3, and a cm_settle bench with alternating full-scale inputs. The clean-clone `.ci/run` of commit 2264d4e (empty HOME, 60.5 minutes) ended `SIGNOFF FAIL` for megra and `SIGNOFF PASS` for ota_core. At 1/3 the loop rows read 69.6 to 73.8 dB of gain and 73.3 to 77.3 deg of CM margin, and the noise 266.1, 276.7, 229.8 and 255.0 uV, power 4.061 mW and flow_slack -0.4996 ns (configured and extracted core as above). It failed on three things (`doc/recorded.rst`, sign-off of the drawn-core review), the first two mended in commit 17e12e4 and checked there only with single-corner runs. The PHI1 bridge carried the logic's path to FAST instead of the one to the select register's reset, so at fast_1p32V_m40C no DAC select rose and the residue and cm_settle benches gave no value there. The model's clip conversions did not clip at 1.2 V. Three of the five supply_tone samples passed their 30-minute time-out while other runs shared the machine; two samples run afterwards with `signoff sim` on commit 17e12e4 took about 1,000 CPU seconds each, and the five-sample row was not run again.
 
-Four rows miss, and each stands in `signoff/pending` with its analysis. The noise estimate misses 250 uV at three corners (at slow_1p08V_85C the sampled term alone is about 206 uV). The model misses the transistors by 1.64 mV at slow_1p08V_m40C (clean-clone run of commit 2264d4e), at the ±0.6 V inputs, where a full-scale step turns the OTA's cascodes off and leaves over 1 mV unsettled at the end of PHI2. The routed logic misses its 0.8 ns budget by 0.500 ns at the kit's slow library (1.08 V, 125 C). cm_settle misses 200 ns at both slow corners, 211.85 ns at slow_1p08V_85C and 236.85 ns at slow_1p08V_m40C (clean-clone run of commit 2264d4e), and it fails at fast transistors, 1.32 V and 85 C, a crossing of the stated supply and temperature ranges where the row binds; `make crossings` does not run that corner, so no run of the project's gives a figure there. The datasheet, `doc/datasheet.rst`, gives the secondary figures of the table's run, power by supply, the plots, the crossing and mismatch runs and the planted faults.
+Four rows miss, and each stands in `signoff/pending` with its analysis. The noise estimate misses 250 uV at three corners (clean-clone run of commit 2264d4e; at slow_1p08V_85C the sampled term alone is about 206 uV). The model misses the transistors by 1.64 mV at slow_1p08V_m40C (clean-clone run of commit 2264d4e), at the ±0.6 V inputs, where a full-scale step turns the OTA's cascodes off and leaves over 1 mV unsettled at the end of PHI2. The routed logic misses its 0.8 ns budget by 0.500 ns at the kit's slow library (1.08 V, 125 C). cm_settle misses 200 ns at both slow corners, 211.85 ns at slow_1p08V_85C and 236.85 ns at slow_1p08V_m40C (clean-clone run of commit 2264d4e), and it fails at fast transistors, 1.32 V and 85 C, a crossing of the stated supply and temperature ranges where the row binds; `make crossings` does not run that corner, so no run of the project's gives a figure there. The datasheet, `doc/datasheet.rst`, gives the secondary figures of the table's run, power by supply, the plots, the crossing and mismatch runs and the planted faults.
 
 The noise row is an estimate, because ngspice has no periodic noise analysis. It adds `.noise` of the amplify phase to the sampled term 2kT(Cs + Cf + Cp)/Cs^2, where the noise deck measures Cs, Cf and the summing-node capacitance Cp at its own corner with antiphase currents into both summing nodes. The leakage of the open top-plate switches is integrated only above 2 MHz, because PHI1 resets that node every 25 ns, while every other device, the OTA's 1/f noise included, counts from 1 kHz.
 
