@@ -50,7 +50,7 @@ build/rtl/megra_logic.vvp: rtl/megra_logic.sv
 	iverilog -g2012 -o $@ $<
 
 test: all
-	python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
+	python3 -c "import pytest, numpy, matplotlib, PIL" 2>/dev/null || python3 -m pip install -q pytest numpy matplotlib pillow
 	python3 -m pytest -q tests
 
 # main job: the stage's ramp at one corner
