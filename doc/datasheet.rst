@@ -147,8 +147,9 @@ schematic also needs the leaf cells (``make netlists`` writes them to
 Performance
 -----------
 
-The table below comes from the clean-clone sign-off run of commit 4ad2df1
-(``.ci/run``, ``signoff run signoff/megra.toml``, which ended ``SIGNOFF OPEN``),
+The table below comes from the clean-clone sign-off run of commit 06b384e
+(``.ci/run``, ``signoff run signoff/megra.toml``, which ended ``SIGNOFF OPEN``,
+failing only on the four rows of ``signoff/pending``),
 printed by ``make results-rst`` from the run's ``spec/values.csv``. Each figure
 is the worst of its corner, and supply_tone the worst of five mismatch samples.
 The view column is signoff's: every whole-stage bench reads "schematic" because
@@ -188,10 +189,10 @@ with the transistors of the same corner, and the pipeline rows are model figures
      - ≤ 2
      - mV
      - schematic
-     - 0.516
-     - 0.616
-     - 1.228
-     - 0.571
+     - 0.49
+     - 0.47
+     - 1.656
+     - 0.468
    * - overrange_codes
      - ≤ 0
      - conversions
@@ -204,39 +205,39 @@ with the transistors of the same corner, and the pipeline rows are model figures
      - ≤ 1.05
      - Vref
      - schematic
-     - 1
-     - 0.9995
-     - 0.9991
-     - 0.9991
+     - 0.9999
+     - 0.9997
+     - 0.9996
+     - 0.9998
    * - ota_gain
      - ≥ 62
      - dB
      - configured
-     - 72.15
-     - 69.95
-     - 74.23
-     - 73.91
+     - 71.78
+     - 69.59
+     - 73.84
+     - 73.54
    * - ota_phase_margin
      - ≥ 55
      - deg
      - configured
-     - 68.65
-     - 71.3
-     - 70.8
-     - 65.75
+     - 64.63
+     - 67.47
+     - 66.83
+     - 61.34
    * - cm_phase_margin
      - ≥ 55
      - deg
      - configured
-     - 73.71
-     - 69.89
-     - 65.62
-     - 75.08
+     - 77.32
+     - 76.69
+     - 73.29
+     - 77.01
    * - supply_tone
      - ≤ 0.5
      - mV
      - schematic
-     - 0.1055 (worst of 5)
+     - 0.1248 (worst of 5)
      -
      -
      -
@@ -244,10 +245,10 @@ with the transistors of the same corner, and the pipeline rows are model figures
      - ≤ 200
      - ns
      - schematic
-     - 124.4
-     - 186.8
-     - 174.4
-     - 124.4
+     - 161.8
+     - 211.8
+     - 236.8
+     - 161.8
    * - startup
      - ≥ 95 and ≤ 105
      - %
@@ -260,15 +261,15 @@ with the transistors of the same corner, and the pipeline rows are model figures
      - ≤ 250
      - uV rms
      - schematic
-     - 263.5
-     - 274.4
-     - 228.8
-     - 252.4
+     - 266.1
+     - 276.7
+     - 229.8
+     - 255
    * - power
      - ≤ 5
      - mW
      - schematic
-     - 4.054
+     - 4.061
      -
      -
      -
@@ -276,10 +277,10 @@ with the transistors of the same corner, and the pipeline rows are model figures
      - ≤ 0.5
      - mV
      - schematic
-     - 0.2624
-     - 0.2402
-     - 1.14
-     - 0.1569
+     - 0.2345
+     - 0.2876
+     - 1.641
+     - 0.2026
    * - logic_bench
      - ≤ 0
      - checks
@@ -300,7 +301,7 @@ with the transistors of the same corner, and the pipeline rows are model figures
      - ≥ 0
      - ns
      - configured
-     - -0.2976
+     - -0.4996
      -
      -
      -
@@ -317,51 +318,44 @@ with the transistors of the same corner, and the pipeline rows are model figures
      - LSB
      - schematic
      - 0.1875
-     - 0.2656
+     - 0.25
      - 0.1875
-     - 0.1719
+     - 0.1875
    * - pipeline_sndr
      - ≥ 62
      - dB
      - schematic
      - 72.67
-     - 72.58
+     - 72.57
      - 72.89
-     - 72.77
+     - 72.76
 
-Three rows of the table read better at their worst corner than the present
-revision does (the table's ota_phase_margin came from a loop at the circuit's own
-feedback factor of 0.25 to 0.27, not the row's 1/3; design review D1), whose
-figures, in the table's corner order with the extracted OTA core and the other
-cells schematic, are residue_error 0.490 and 0.471 mV (clean-clone run of commit
-2264d4e) and 1.656 and 0.468 mV (``signoff sim`` on commit 17e12e4),
-ota_phase_margin 64.63, 67.47, 66.83 and 61.34 deg at the row's feedback factor
-of 1/3 (commit 2264d4e, OTA core alone), and cm_settle 161.85, 211.85 and
-236.85 ns (commit 2264d4e) and 161.85 ns (``signoff sim`` on commit 17e12e4),
-which misses 200 ns at both slow corners.
+The ota_phase_margin row is the loop at the row's feedback factor of 1/3. At the
+circuit's own feedback factor of 0.26 to 0.28 the same bench reads 147.6 to
+246.6 MHz of crossing and 66.8 to 70.8 deg of margin (``doc/recorded.rst``,
+clean-clone sign-off of the present revision). The run before it, of commit
+cb8f5b7, ended ``SIGNOFF FAIL`` on 30-minute time-outs of the supply_tone and
+model benches, which commit 06b384e doubled; the run of commit 2264d4e failed on
+two faults mended in commit 17e12e4. ``doc/recorded.rst`` gives both.
 
-The design has changed since the run of the table (the CMFB, the fast start, the
-release tree, the loop bench at a feedback factor of 1/3 and the cm_settle
-bench), and no clean-clone run of the present revision is recorded.
-``doc/recorded.rst`` gives the figures of the failed run of commit 2264d4e and of
-the single-corner runs after it.
-
-Four rows miss. The noise estimate misses 250 uV at three corners (clean-clone
-run of commit 2264d4e): at slow_1p08V_85C the sampled term alone is about 206 uV and the amplify phase about
-182 uV, and four recorded attempts, the last with another first stage, did not
-bring it down. The model misses the transistors by 1.64 mV at slow_1p08V_m40C
-(clean-clone run of commit 2264d4e), at the ±0.6 V inputs, where a full-scale
+Four rows miss. The noise estimate misses 250 uV at three corners (276.7 uV at
+slow_1p08V_85C, clean-clone run of commit 06b384e): there the sampled term alone
+is about 206 uV and the amplify phase about 185 uV, and four recorded attempts,
+the last with another first stage, did not bring it down. The model misses the
+transistors by 1.64 mV at slow_1p08V_m40C (0.20 to 0.29 mV at the other corners,
+clean-clone run of commit 06b384e), at the ±0.6 V inputs, where a full-scale
 step turns the OTA's cascodes off and leaves over 1 mV unsettled at the end of
 PHI2; the model's slewing and two-pole settling do not describe that recovery.
 The routed logic misses its timing budget by 0.500 ns at the kit's slow library
 (1.08 V, 125 C). cm_settle misses 200 ns at both slow corners, 211.85 ns at
 slow_1p08V_85C and 236.85 ns at slow_1p08V_m40C (clean-clone run of commit
-2264d4e), and it fails at fast transistors, 1.32 V and 85 C, a crossing of the
-stated supply and temperature ranges where the row binds; ``make crossings`` does
-not run that corner, so no run of the project's gives a figure there. Each stands
-on ``signoff/pending`` with its analysis.
+06b384e), and it fails at fast transistors, 1.32 V and 85 C, a crossing of the
+stated supply and temperature ranges where the row binds; ``make crossings``
+does not run that corner, so no run of the project's gives a figure there. Each
+stands on ``signoff/pending`` with its analysis.
 
-More figures of the table's run (commit 4ad2df1), printed by the benches:
+More figures of the earlier clean-clone run of commit 4ad2df1, before the CMFB,
+fast start, release tree and loop bench changed, printed by the benches:
 
 .. list-table::
    :header-rows: 1
@@ -428,16 +422,15 @@ against the 5 mW of the specification.
 Plots
 ~~~~~
 
-Each plot is made by ``make datasheet-plots RUN=...`` from the run of commit
-4ad2df1 (extracted OTA core, the other cells schematic), and names its run folder
-and the view of each cell at its foot.
+The plots below, up to the supply tone, are made from the clean-clone run of
+commit 06b384e (extracted OTA core, the other cells schematic): the ramp by ``make
+plots``, the others by ``make datasheet-plots``, which names the run folder and
+the view of each cell at the foot of each plot.
 
 .. figure:: residue_error.png
 
-   Residue error against the input at each corner (residue bench, run of commit
-   4ad2df1). Its worst point, 1.23 mV at slow_1p08V_m40C, is the +0.6 V input,
-   which follows -0.6 V. The present revision reads 1.656 mV there (``signoff
-   sim`` on commit 17e12e4).
+   Residue error against the input at each corner (residue bench). Its worst
+   point, 1.656 mV at slow_1p08V_m40C, is the +0.6 V input, which follows -0.6 V.
 
 .. figure:: ramp.png
 
@@ -445,9 +438,9 @@ and the view of each cell at its foot.
 
 .. figure:: loop_gain.png
 
-   The OTA's differential loop gain and phase (ota_ac bench), with the crossing
-   and the margin of each corner, at the circuit's own feedback factor of 0.25 to
-   0.27 that the bench of commit 4ad2df1 ran, not the 1/3 of the rows.
+   The OTA's differential loop gain and phase in PHI2 with the 400 fF load
+   (ota_ac bench), with the crossing and the margin of each corner, at the rows'
+   feedback factor of 1/3.
 
 .. figure:: noise_budget.png
 
@@ -456,10 +449,9 @@ and the view of each cell at its foot.
 
 .. figure:: common_mode.png
 
-   Output common mode at the end of each phase after EN (cm_settle bench), with
-   the 30 mV band and the 200 ns line. The bench of commit 4ad2df1 held +0.2 V at
-   the input; with the present bench's alternating full-scale inputs cm_settle
-   misses 200 ns at both slow corners (Known limits).
+   Output common mode at the end of each phase after EN (cm_settle bench, with
+   alternating ±0.6 V inputs), with the 30 mV band and the 200 ns line. It misses
+   200 ns at both slow corners (Known limits).
 
 .. figure:: supply_tone.png
 
@@ -484,13 +476,14 @@ reads the margin high). The model bench measures every parameter at its corner
 from block runs and compares the model with the transistor stage on the residue
 bench's 33 inputs (``doc/recorded.rst``, stage model). In the run of commit
 4ad2df1 the largest difference was 0.26, 0.24, 1.14 and 0.16 mV (typical, slow
-hot, slow cold, fast); the present revision's miss is given above.
+hot, slow cold, fast), and in the run of commit 06b384e 0.235, 0.288, 1.641 and
+0.203 mV.
 
 The same bench runs a 12-bit pipeline model around the stage model: a 3.5-bit
 first stage whose decision levels are dithered by ±Vref/8, MEGRA, six ideal
 1.5-bit stages and a 2-bit flash. With a 262,144-sample ramp and a 65,536-point
-sine it gave a largest \|DNL\| of 0.19, 0.27, 0.19 and 0.17 LSB and an SNDR of
-72.7, 72.6, 72.9 and 72.8 dB (model figures). ``make pipeline`` with the typical
+sine it gave a largest \|DNL\| of 0.19, 0.25, 0.19 and 0.19 LSB and an SNDR of
+72.7, 72.6, 72.9 and 72.8 dB (model figures, run of commit 06b384e). ``make pipeline`` with the typical
 parameters of the run of commit 4ad2df1 gave 0.19 LSB and 72.7 dB, and 16.7 LSB
 and 38.1 dB with MEGRA's outer comparators taken out under the same dither:
 without them the residue leaves ±Vref for about 28 % of the samples.
@@ -522,8 +515,8 @@ and ``signoff/pending`` (crossings) gives their figures.
 Planted faults
 --------------
 
-Each fault is a patch applied to a copy of the project. In the run of commit
-4ad2df1 signoff caught ``miller_halved`` (ota_phase_margin),
+Each fault is a patch applied to a copy of the project. In the clean-clone runs
+of commits 4ad2df1 and 06b384e signoff caught ``miller_halved`` (ota_phase_margin),
 ``startup_on_wrong_node`` (startup), ``majority_wrong_neighbour`` (the logic
 bench) and, in the drawn core's configuration, ``well_tie_on_vss`` (LVS).
 ``top_plate_late`` (the MDAC's top-plate switches on the delayed sample clock)

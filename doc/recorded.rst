@@ -957,6 +957,86 @@ clean, and every overrange and function row met. It failed on three things.
   machine, took 986 and 1000 CPU seconds and read 0.098 and 0.101 mV against
   0.5. The five-sample row was not run again.
 
+Clean-clone sign-off of the present revision
+--------------------------------------------
+
+The clean-clone ``.ci/run`` of commit 06b384e (empty HOME, no shared folder
+beside it, nothing else on the machine) exited 0 in 96 min 24 s:
+``signoff run signoff/megra.toml`` ended ``SIGNOFF OPEN``, with only the four
+rows of ``signoff/pending`` failing, and ``signoff/ota_core.toml`` ended
+``SIGNOFF PASS``. The three planted faults that CI runs were caught. Its
+circuits and benches are those of commit 17e12e4. Figures, extracted OTA core
+and the other cells schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_85C
+     - slow_1p08V_m40C
+     - fast_1p32V_m40C
+   * - residue error (mV)
+     - 0.490
+     - 0.470
+     - 1.656
+     - 0.468
+   * - ota_ac at beta = 1/3: loop_beta, gain, margin, CM margin
+     - 0.3331, 71.78 dB, 64.63 deg, 77.32 deg
+     - 0.3332, 69.59 dB, 67.47 deg, 76.69 deg
+     - 0.3333, 73.84 dB, 66.83 deg, 73.29 deg
+     - 0.3330, 73.54 dB, 61.34 deg, 77.01 deg
+   * - ota_ac at the circuit's beta: beta, crossing, margin
+     - 0.271, 194.0 MHz, 68.9 deg
+     - 0.276, 152.4 MHz, 70.8 deg
+     - 0.277, 147.6 MHz, 70.2 deg
+     - 0.263, 246.6 MHz, 66.8 deg
+   * - cm_settle (ns), worst end of PHI2 after settling (mV)
+     - 161.85, -27.0
+     - 211.85, -12.9
+     - 236.85, -29.0
+     - 161.85, +18.8
+   * - CM drift and largest CM error at the end of PHI2, residue bench (mV)
+     - 32.6, 19.7
+     - 33.5, 17.5
+     - 43.3, 36.4
+     - 39.0, 25.9
+   * - noise (uV rms)
+     - 266.1
+     - 276.7
+     - 229.8
+     - 255.0
+   * - model against transistors (mV)
+     - 0.235
+     - 0.288
+     - 1.641
+     - 0.203
+   * - smallest cascode current in PHI2, of its settled value (uA)
+     - 24.8 of 382
+     - 68.4 of 374
+     - 1.38 of 208
+     - 1.08 of 373
+   * - overrange residue (Vref)
+     - 0.99993
+     - 0.99970
+     - 0.99956
+     - 0.99976
+
+Every function, overrange-code and startup row was met, power was 4.061 mW,
+supply_tone 0.098, 0.101, 0.125, 0.102 and 0.110 mV over its five samples,
+flow_slack -0.4996 ns, the logic bench and the reset test clean, and the
+pipeline model 0.19 to 0.25 LSB of DNL and 72.57 to 72.89 dB of SNDR.
+
+The benches took 33,664 CPU seconds (``make ci-time``, 40 runs), about twice the
+16,536 of the run of commit 4ad2df1 for nearly the same runs: each of the eight
+runs at a time took about twice the CPU seconds on this machine (residue 937 to
+1095 s against 465 to 543 s). The five supply_tone samples took 2,288 to 2,403
+CPU seconds each and the model bench 1,802 to 1,931. The run before it, of
+commit cb8f5b7 on the same machine, ended ``SIGNOFF FAIL``: the five supply_tone
+samples and the model bench at slow_1p08V_m40C and fast_1p32V_m40C had not
+finished after the 30-minute time-out. Commit 06b384e doubles every time-out
+(``patience = 2`` in ``signoff/megra.toml``) and changes nothing else.
+
 Common mode under full-scale residues
 -------------------------------------
 
@@ -1650,7 +1730,7 @@ give about 6.7 mV, so the offset target is taken as missed (``mismatch`` on
 ``signoff/pending``).
 
 At slow_1p08V_85C
-~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~
 
 The full run was also made at slow_1p08V_85C on the schematic netlists of commit
 778f48f, whose cells are those of 02a7944, with ``make mismatch-all
@@ -1988,7 +2068,7 @@ kick comes from the first 1.5-bit stage's code of the previous sample.
 ``build/pipeline/megra`` and ``build/pipeline/outer_off`` (``make -j2 pipeline``
 runs them side by side). The second takes MEGRA's two outer comparators out
 (``outer_off``), which makes it a 1.5-bit stage whose residue leaves +-Vref
-for |Vin| > 0.3 V. Each variant records two runs:
+for ``|Vin|`` > 0.3 V. Each variant records two runs:
 
 - DNL from the code density of a full-scale ramp of 262,144 samples (64 per
   code), placed so that an ideal converter puts exactly 64 into every code. The

@@ -37,93 +37,93 @@ The comparators latch on PHI1D, 150 ps after the sample is frozen. The DAC then 
 
 ## Results
 
-The figures below come from one sign-off run of commit 4ad2df1, made by `.ci/run` in a clean clone with no shared folder beside it and an empty HOME (`signoff run signoff/megra.toml`, which ended `SIGNOFF OPEN`; `signoff/ota_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and its loop row met). The OTA core (ota, cmfb, bias) is drawn, and every whole-stage bench simulates its extracted netlists (capacitance only, each device's fingers merged into one instance); the comparators, ladder, release cell and MDAC are still schematic. The view column gives the netlist of each row as signoff reports it: it writes "schematic" on every whole-stage row because of the schematic cells, while the run folders hold the extracted netlists of the three drawn cells; "configured" rows (ota_ac, startup) simulate the extracted core alone. The model and pipeline rows compare the stage model with the transistors of the same corner, and the pipeline rows are model figures. The table is printed by `make results` from that run's `spec/values.csv`. An earlier clean-clone run of commit fb2230f, whose only differences were the order of the benches and the pending list, gave the same figures.
+The figures below come from one sign-off run of commit 06b384e, made by `.ci/run` in a clean clone with no shared folder beside it and an empty HOME (`signoff run signoff/megra.toml`, which ended `SIGNOFF OPEN`, failing only on the four rows of `signoff/pending`; `signoff/ota_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and its loop row met). The OTA core (ota, cmfb, bias) is drawn, and every whole-stage bench simulates its extracted netlists (capacitance only, each device's fingers merged into one instance); the comparators, ladder, release cell and MDAC are still schematic. The view column gives the netlist of each row as signoff reports it: it writes "schematic" on every whole-stage row because of the schematic cells, while the run folders hold the extracted netlists of the three drawn cells; "configured" rows (ota_ac, startup) simulate the extracted core alone. The model and pipeline rows compare the stage model with the transistors of the same corner, and the pipeline rows are model figures. The table is printed by `make results` from that run's `spec/values.csv`.
 
 | row | limit | unit | view | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|---|---|---|
 | function_typical | ≤ 0 | conversions | schematic | 0 |  |  |  |
 | function | ≤ 0 | conversions | schematic | 0 | 0 | 0 | 0 |
-| residue_error | ≤ 2 | mV | schematic | 0.516 | 0.616 | 1.228 | 0.571 |
+| residue_error | ≤ 2 | mV | schematic | 0.49 | 0.47 | 1.656 | 0.468 |
 | overrange_codes | ≤ 0 | conversions | schematic | 0 | 0 | 0 | 0 |
-| overrange_residue | ≤ 1.05 | Vref | schematic | 1 | 0.9995 | 0.9991 | 0.9991 |
-| ota_gain | ≥ 62 | dB | configured | 72.15 | 69.95 | 74.23 | 73.91 |
-| ota_phase_margin | ≥ 55 | deg | configured | 68.65 | 71.3 | 70.8 | 65.75 |
-| cm_phase_margin | ≥ 55 | deg | configured | 73.71 | 69.89 | 65.62 | 75.08 |
-| supply_tone | ≤ 0.5 | mV | schematic | 0.1055 (worst of 5) |  |  |  |
-| cm_settle | ≤ 200 | ns | schematic | 124.4 | 186.8 | 174.4 | 124.4 |
+| overrange_residue | ≤ 1.05 | Vref | schematic | 0.9999 | 0.9997 | 0.9996 | 0.9998 |
+| ota_gain | ≥ 62 | dB | configured | 71.78 | 69.59 | 73.84 | 73.54 |
+| ota_phase_margin | ≥ 55 | deg | configured | 64.63 | 67.47 | 66.83 | 61.34 |
+| cm_phase_margin | ≥ 55 | deg | configured | 77.32 | 76.69 | 73.29 | 77.01 |
+| supply_tone | ≤ 0.5 | mV | schematic | 0.1248 (worst of 5) |  |  |  |
+| cm_settle | ≤ 200 | ns | schematic | 161.8 | 211.8 | 236.8 | 161.8 |
 | startup | ≥ 95 and ≤ 105 | % | configured | 100 | 100 | 100 | 100 |
-| noise | ≤ 250 | uV rms | schematic | 263.5 | 274.4 | 228.8 | 252.4 |
-| power | ≤ 5 | mW | schematic | 4.054 |  |  |  |
-| model_agreement | ≤ 0.5 | mV | schematic | 0.2624 | 0.2402 | 1.14 | 0.1569 |
+| noise | ≤ 250 | uV rms | schematic | 266.1 | 276.7 | 229.8 | 255 |
+| power | ≤ 5 | mW | schematic | 4.061 |  |  |  |
+| model_agreement | ≤ 0.5 | mV | schematic | 0.2345 | 0.2876 | 1.641 | 0.2026 |
 | logic_bench | ≤ 0 | checks | configured | 0 |  |  |  |
 | logic_reset | ≤ 0 | outputs | configured | 0 |  |  |  |
-| flow_slack | ≥ 0 | ns | configured | -0.2976 |  |  |  |
+| flow_slack | ≥ 0 | ns | configured | -0.4996 |  |  |  |
 | flow_violations | ≤ 0 | violations | configured | 0 |  |  |  |
-| pipeline_dnl | ≤ 0.5 | LSB | schematic | 0.1875 | 0.2656 | 0.1875 | 0.1719 |
-| pipeline_sndr | ≥ 62 | dB | schematic | 72.67 | 72.58 | 72.89 | 72.77 |
+| pipeline_dnl | ≤ 0.5 | LSB | schematic | 0.1875 | 0.25 | 0.1875 | 0.1875 |
+| pipeline_sndr | ≥ 62 | dB | schematic | 72.67 | 72.57 | 72.89 | 72.76 |
 
-Three rows of the table read better at their worst corner than the present revision does (the table's ota_phase_margin came from a loop at the circuit's own feedback factor of 0.25 to 0.27, not the row's 1/3; design review D1), whose figures, in the table's corner order with the extracted OTA core and the other cells schematic, are residue_error 0.490 and 0.471 mV (clean-clone run of commit 2264d4e) and 1.656 and 0.468 mV (`signoff sim` on commit 17e12e4), ota_phase_margin 64.63, 67.47, 66.83 and 61.34 deg at the row's feedback factor of 1/3 (commit 2264d4e, OTA core alone), and cm_settle 161.85, 211.85 and 236.85 ns (commit 2264d4e) and 161.85 ns (`signoff sim` on commit 17e12e4), which misses 200 ns at both slow corners.
+The ota_phase_margin row is the loop at the row's feedback factor of 1/3. At the circuit's own feedback factor of 0.26 to 0.28 the same bench reads 147.6 to 246.6 MHz of crossing and 66.8 to 70.8 deg of margin (`doc/recorded.rst`, clean-clone sign-off of the present revision).
 
-The design has changed since the run of the table, and no clean-clone run of the present revision is recorded. The changes are a CMFB with a resistive CM sense and a refresh at the end of PHI2, a fast start of four clocks, a release tree that waits for the decode, the loop bench at a feedback factor of 1/3, and a cm_settle bench with alternating full-scale inputs. The clean-clone `.ci/run` of commit 2264d4e (empty HOME, 60.5 minutes) ended `SIGNOFF FAIL` for megra and `SIGNOFF PASS` for ota_core. At 1/3 the loop rows read 69.6 to 73.8 dB of gain and 73.3 to 77.3 deg of CM margin, and the noise 266.1, 276.7, 229.8 and 255.0 uV, power 4.061 mW and flow_slack -0.4996 ns (configured and extracted core as above). It failed on three things (`doc/recorded.rst`, sign-off of the drawn-core review), the first two mended in commit 17e12e4 and checked there only with single-corner runs. The PHI1 bridge carried the logic's path to FAST instead of the one to the select register's reset, so at fast_1p32V_m40C no DAC select rose and the residue and cm_settle benches gave no value there. The model's clip conversions did not clip at 1.2 V. Three of the five supply_tone samples passed their 30-minute time-out while other runs shared the machine; two samples run afterwards with `signoff sim` on commit 17e12e4 took about 1,000 CPU seconds each, and the five-sample row was not run again.
+Two earlier clean-clone runs failed, and `doc/recorded.rst` gives both. The run of commit 2264d4e failed on two faults mended in commit 17e12e4 (the PHI1 bridge carried the wrong routed path, and the model's clip conversions did not clip) and on three supply_tone samples that passed the 30-minute time-out. The run of commit cb8f5b7, with the circuits and benches of the table, ended `SIGNOFF FAIL` because the five supply_tone samples and the model bench at slow_1p08V_m40C and fast_1p32V_m40C had not finished after 30 minutes; commit 06b384e doubles every time-out (`patience = 2`) and changes nothing else. The earlier table, of commit 4ad2df1, came before the CMFB with a resistive CM sense, the four-clock fast start, the release tree that waits for the decode, the loop bench at 1/3 and the cm_settle bench with alternating full-scale inputs; the datasheet still gives some of its secondary figures and its plots, each marked with that run.
 
-Four rows miss, and each stands in `signoff/pending` with its analysis. The noise estimate misses 250 uV at three corners (clean-clone run of commit 2264d4e; at slow_1p08V_85C the sampled term alone is about 206 uV). The model misses the transistors by 1.64 mV at slow_1p08V_m40C (clean-clone run of commit 2264d4e), at the ±0.6 V inputs, where a full-scale step turns the OTA's cascodes off and leaves over 1 mV unsettled at the end of PHI2. The routed logic misses its 0.8 ns budget by 0.500 ns at the kit's slow library (1.08 V, 125 C). cm_settle misses 200 ns at both slow corners, 211.85 ns at slow_1p08V_85C and 236.85 ns at slow_1p08V_m40C (clean-clone run of commit 2264d4e), and it fails at fast transistors, 1.32 V and 85 C, a crossing of the stated supply and temperature ranges where the row binds; `make crossings` does not run that corner, so no run of the project's gives a figure there. The datasheet, `doc/datasheet.rst`, gives the secondary figures of the table's run, power by supply, the plots, the crossing and mismatch runs and the planted faults.
+Four rows miss, and each stands in `signoff/pending` with its analysis. The noise estimate misses 250 uV at three corners (276.7 uV at slow_1p08V_85C, clean-clone run of commit 06b384e; there the sampled term alone is about 206 uV). The model misses the transistors by 1.64 mV at slow_1p08V_m40C (0.20 to 0.29 mV at the other three corners, clean-clone run of commit 06b384e), at the ±0.6 V inputs, where a full-scale step turns the OTA's cascodes off and leaves over 1 mV unsettled at the end of PHI2. The routed logic misses its 0.8 ns budget by 0.500 ns at the kit's slow library (1.08 V, 125 C). cm_settle misses 200 ns at both slow corners, 211.85 ns at slow_1p08V_85C and 236.85 ns at slow_1p08V_m40C (clean-clone run of commit 06b384e), and it fails at fast transistors, 1.32 V and 85 C, a crossing of the stated supply and temperature ranges where the row binds; `make crossings` does not run that corner, so no run of the project's gives a figure there. The datasheet, `doc/datasheet.rst`, gives the secondary figures of the run of commit 4ad2df1, power by supply, the plots, the crossing and mismatch runs and the planted faults.
 
 The noise row is an estimate, because ngspice has no periodic noise analysis. It adds `.noise` of the amplify phase to the sampled term 2kT(Cs + Cf + Cp)/Cs^2, where the noise deck measures Cs, Cf and the summing-node capacitance Cp at its own corner with antiphase currents into both summing nodes. The leakage of the open top-plate switches is integrated only above 2 MHz, because PHI1 resets that node every 25 ns, while every other device, the OTA's 1/f noise included, counts from 1 kHz.
 
 ![Output code and residue against the input, ramp bench at typ_1p20V_27C](doc/ramp.png)
 
-The plot shows the ramp bench of the run of commit 4ad2df1 at typ_1p20V_27C (extracted OTA core, the other cells schematic): 32 conversions from -0.6 V to +0.6 V, all five codes, and the residue on 2Vin - D Vref.
+The plot shows the ramp bench of the run of commit 06b384e at typ_1p20V_27C (extracted OTA core, the other cells schematic): 32 conversions from -0.6 V to +0.6 V, all five codes, and the residue on 2Vin - D Vref.
 
 ### CPU time
 
-Every deck prints the CPU time of its ngspice run, and every command bench its own and its children's, and `make ci-time` lists them from the last sign-off run. For the run of commit 4ad2df1:
+Every deck prints the CPU time of its ngspice run, and every command bench its own and its children's, and `make ci-time` lists them from the last sign-off run. For the run of commit 06b384e:
 
 | bench | run | CPU s |
 |---|---|---|
-| cm_settle | fast_1p32V_m40C | 197.4 |
-| cm_settle | slow_1p08V_85C | 155.7 |
-| cm_settle | slow_1p08V_m40C | 162.9 |
-| cm_settle | typ_1p20V_27C | 164.4 |
-| flow | typ_1p20V_27C | 73.1 |
-| logic | typ_1p20V_27C | 0.2 |
-| model | fast_1p32V_m40C | 846.0 |
-| model | slow_1p08V_85C | 887.3 |
-| model | slow_1p08V_m40C | 880.5 |
-| model | typ_1p20V_27C | 915.5 |
-| noise | fast_1p32V_m40C | 53.6 |
-| noise | slow_1p08V_85C | 40.5 |
-| noise | slow_1p08V_m40C | 66.9 |
-| noise | typ_1p20V_27C | 50.1 |
-| ota_ac | fast_1p32V_m40C | 28.5 |
-| ota_ac | slow_1p08V_85C | 26.4 |
-| ota_ac | slow_1p08V_m40C | 28.5 |
-| ota_ac | typ_1p20V_27C | 29.4 |
-| overrange | fast_1p32V_m40C | 435.3 |
-| overrange | slow_1p08V_85C | 376.4 |
-| overrange | slow_1p08V_m40C | 390.3 |
-| overrange | typ_1p20V_27C | 412.5 |
-| power | typ_1p20V_27C | 244.6 |
-| ramp | fast_1p32V_m40C | 486.8 |
-| ramp | slow_1p08V_85C | 416.0 |
-| ramp | slow_1p08V_m40C | 461.7 |
-| ramp | typ_1p20V_27C | 453.6 |
-| residue | fast_1p32V_m40C | 543.0 |
-| residue | slow_1p08V_85C | 465.2 |
-| residue | slow_1p08V_m40C | 503.1 |
-| residue | typ_1p20V_27C | 466.7 |
-| startup | fast_1p32V_m40C | 21.8 |
-| startup | slow_1p08V_85C | 24.9 |
-| startup | slow_1p08V_m40C | 21.0 |
-| startup | typ_1p20V_27C | 34.6 |
-| supply_tone | typ_1p20V_27C_sample_1 | 1239.1 |
-| supply_tone | typ_1p20V_27C_sample_2 | 1242.0 |
-| supply_tone | typ_1p20V_27C_sample_3 | 1234.7 |
-| supply_tone | typ_1p20V_27C_sample_4 | 1256.1 |
-| supply_tone | typ_1p20V_27C_sample_5 | 1199.6 |
+| cm_settle | fast_1p32V_m40C | 460.8 |
+| cm_settle | slow_1p08V_85C | 414.2 |
+| cm_settle | slow_1p08V_m40C | 439.0 |
+| cm_settle | typ_1p20V_27C | 411.9 |
+| flow | typ_1p20V_27C | 189.5 |
+| logic | typ_1p20V_27C | 0.3 |
+| model | fast_1p32V_m40C | 1897.1 |
+| model | slow_1p08V_85C | 1802.0 |
+| model | slow_1p08V_m40C | 1931.4 |
+| model | typ_1p20V_27C | 1887.6 |
+| noise | fast_1p32V_m40C | 118.5 |
+| noise | slow_1p08V_85C | 105.8 |
+| noise | slow_1p08V_m40C | 126.6 |
+| noise | typ_1p20V_27C | 121.9 |
+| ota_ac | fast_1p32V_m40C | 126.7 |
+| ota_ac | slow_1p08V_85C | 77.5 |
+| ota_ac | slow_1p08V_m40C | 117.5 |
+| ota_ac | typ_1p20V_27C | 92.2 |
+| overrange | fast_1p32V_m40C | 831.5 |
+| overrange | slow_1p08V_85C | 741.2 |
+| overrange | slow_1p08V_m40C | 776.4 |
+| overrange | typ_1p20V_27C | 720.0 |
+| power | typ_1p20V_27C | 406.8 |
+| ramp | fast_1p32V_m40C | 1014.4 |
+| ramp | slow_1p08V_85C | 920.2 |
+| ramp | slow_1p08V_m40C | 957.1 |
+| ramp | typ_1p20V_27C | 900.5 |
+| residue | fast_1p32V_m40C | 1094.7 |
+| residue | slow_1p08V_85C | 936.6 |
+| residue | slow_1p08V_m40C | 1038.5 |
+| residue | typ_1p20V_27C | 1000.1 |
+| startup | fast_1p32V_m40C | 77.6 |
+| startup | slow_1p08V_85C | 82.3 |
+| startup | slow_1p08V_m40C | 74.7 |
+| startup | typ_1p20V_27C | 78.0 |
+| supply_tone | typ_1p20V_27C_sample_1 | 2402.7 |
+| supply_tone | typ_1p20V_27C_sample_2 | 2324.8 |
+| supply_tone | typ_1p20V_27C_sample_3 | 2288.4 |
+| supply_tone | typ_1p20V_27C_sample_4 | 2344.2 |
+| supply_tone | typ_1p20V_27C_sample_5 | 2332.5 |
 
-40 runs, 16536 s in all, at least 34.4 min on 8 cores
+40 runs, 33664 s in all, at least 70.1 min on 8 cores
 
-signoff runs eight benches at a time. The clean-clone `.ci/run` took 45 min 54 s of wall time on 8 cores, more than the 30 minutes that CI aims at: the model bench adds about 3,300 CPU seconds, and on this machine the benches that the earlier revision ran in 9,508 CPU seconds took about 12,600.
+signoff runs eight benches at a time. The clean-clone `.ci/run` of commit 06b384e took 96 min 24 s of wall time on 8 cores and 33,664 CPU seconds of benches, against the 30 minutes and about 12,000 CPU seconds that CI aims at. On that machine each run took about twice the CPU seconds of the run of commit 4ad2df1 (16,536 CPU seconds of benches, 45 min 54 s), and the five supply_tone samples (2,288 to 2,403 CPU seconds each) and the model bench (1,802 to 1,931 a corner) make up more than half of it. `signoff/pending` (ci_time) keeps it open.
 
 ### Recorded runs
 
