@@ -64,7 +64,7 @@ The figures below come from one sign-off run of commit 06b384e, made by `.ci/run
 
 The ota_phase_margin row is the loop at the row's feedback factor of 1/3. At the circuit's own feedback factor of 0.26 to 0.28 the same bench reads 147.6 to 246.6 MHz of crossing and 66.8 to 70.8 deg of margin (`doc/recorded.rst`, clean-clone sign-off of the present revision).
 
-Two earlier clean-clone runs failed, and `doc/recorded.rst` gives both. The run of commit 2264d4e failed on two faults mended in commit 17e12e4 (the PHI1 bridge carried the wrong routed path, and the model's clip conversions did not clip) and on three supply_tone samples that passed the 30-minute time-out. The run of commit cb8f5b7, with the circuits and benches of the table, ended `SIGNOFF FAIL` because the five supply_tone samples and the model bench at slow_1p08V_m40C and fast_1p32V_m40C had not finished after 30 minutes; commit 06b384e doubles every time-out (`patience = 2`) and changes nothing else. The earlier table, of commit 4ad2df1, came before the CMFB with a resistive CM sense, the four-clock fast start, the release tree that waits for the decode, the loop bench at 1/3 and the cm_settle bench with alternating full-scale inputs; the datasheet still gives some of its secondary figures and its plots, each marked with that run.
+Two earlier clean-clone runs failed, and `doc/recorded.rst` gives both. The run of commit 2264d4e failed on two faults mended in commit 17e12e4 (the PHI1 bridge carried the wrong routed path, and the model's clip conversions did not clip) and on three supply_tone samples that passed the 30-minute time-out. The run of commit cb8f5b7, with the circuits and benches of the table, ended `SIGNOFF FAIL` because the five supply_tone samples and the model bench at slow_1p08V_m40C had not finished after 30 minutes, and the model bench at fast_1p32V_m40C gave no value either; commit 06b384e doubles every time-out (`patience = 2`) and changes nothing else. The earlier table, of commit 4ad2df1, came before the CMFB with a resistive CM sense, the four-clock fast start, the release tree that waits for the decode, the loop bench at 1/3 and the cm_settle bench with alternating full-scale inputs; the datasheet still gives some of its secondary figures and its plots, each marked with that run.
 
 Four rows miss, and each stands in `signoff/pending` with its analysis. The noise estimate misses 250 uV at three corners (276.7 uV at slow_1p08V_85C, clean-clone run of commit 06b384e; there the sampled term alone is about 206 uV). The model misses the transistors by 1.64 mV at slow_1p08V_m40C (0.20 to 0.29 mV at the other three corners, clean-clone run of commit 06b384e), at the ±0.6 V inputs, where a full-scale step turns the OTA's cascodes off and leaves over 1 mV unsettled at the end of PHI2. The routed logic misses its 0.8 ns budget by 0.500 ns at the kit's slow library (1.08 V, 125 C). cm_settle misses 200 ns at both slow corners, 211.85 ns at slow_1p08V_85C and 236.85 ns at slow_1p08V_m40C (clean-clone run of commit 06b384e), and it fails at fast transistors, 1.32 V and 85 C, a crossing of the stated supply and temperature ranges where the row binds; `make crossings` does not run that corner, so no run of the project's gives a figure there. The datasheet, `doc/datasheet.rst`, gives the secondary figures of the run of commit 4ad2df1, power by supply, the plots, the crossing and mismatch runs and the planted faults.
 
