@@ -1035,8 +1035,8 @@ CPU seconds each and the model bench 1,802 to 1,931. The run before it, of
 commit cb8f5b7 on the same machine, ended ``SIGNOFF FAIL``: the five supply_tone
 samples and the model bench at slow_1p08V_m40C had not finished after the
 30-minute time-out, and the model bench at fast_1p32V_m40C gave no value either,
-with an empty log (that run's folder was not kept). Commit 06b384e doubles every time-out
-(``patience = 2`` in ``signoff/megra.toml``) and changes nothing else.
+with an empty log (that run's folder was not kept). Commit 06b384e doubles every
+time-out (``patience = 2`` in ``signoff/megra.toml``) and changes nothing else.
 
 Common mode under full-scale residues
 -------------------------------------
