@@ -23,15 +23,19 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit line" >&2; rm -f $@; exit 1; }
 
 # the drawn OTA core, one Magic run for its three cells; Magic leaves EXTBlock out
-# of the rppd resistors, so it is added to the GDS afterwards. The benches simulate
+# of the rppd resistors, so it is added to the GDS afterwards. The kit's deck checks
+# the latch-up rules LU.a and LU.b for a whole active only, so layout/latchup.py
+# measures every part of each; a GDS that misses them is removed. The benches simulate
 # signoff's extraction with each device's fingers merged into one instance.
 layout: $(GDS) $(MERGED)
 
-$(GDS) &: layout/ota_core.tcl layout/extblock.py $(patsubst %,build/netlist/%.spice,$(DRAWN))
+$(GDS) &: layout/ota_core.tcl layout/extblock.py layout/latchup.py $(patsubst %,build/netlist/%.spice,$(DRAWN))
 	@mkdir -p build/gds && rm -f $(GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl < /dev/null > build/gds/magic.log 2>&1 || { tail -20 build/gds/magic.log; exit 1; }
 	@for cell in $(DRAWN); do test -s build/gds/$$cell.gds || { echo "build/gds/$$cell.gds not written" >&2; tail -20 build/gds/magic.log; exit 1; }; done
 	python3 layout/extblock.py $(GDS)
+	python3 layout/latchup.py $(GDS) > build/gds/latchup.txt || { cat build/gds/latchup.txt; rm -f $(GDS); exit 1; }
+	@cat build/gds/latchup.txt
 
 $(MERGED) &: $(GDS) tools/merge_fingers.py layout/extract.toml
 	signoff extract layout/extract.toml $(DRAWN)

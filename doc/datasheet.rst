@@ -460,7 +460,9 @@ the view of each cell at the foot of each plot.
 
 .. figure:: ota_core.png
 
-   The drawn OTA core (``make layout-png``).
+   The drawn OTA core (``make layout-png``). Every part of each MOS active lies
+   within 18.70 um of a tie of its well or substrate, against the 20 um of the
+   kit's LU.a and LU.b (``layout/latchup.py`` on the drawn GDS, ``make layout``).
 
 The stage model and the pipeline
 --------------------------------

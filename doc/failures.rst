@@ -229,6 +229,14 @@ current design are in the README, from the sign-off run.
    * - KLayout reported latch-up spacing (LU.a, LU.b) in the bias and CMFB cells.
      - The substrate and well ties ran along the bottom of each wiring channel, over 20 um from devices in rows with many tracks.
      - A tie inside every row at least every 12 um.
+   * - In the bias cell the middle of MNAB (15 fingers of 0.4/2 um, one unit 36 um long) lay 24.2 um
+       from the nearest VSS tie, against the 20 um of LU.b. The kit's deck passed it, since the
+       active's ends were within 20 um of a tie.
+     - A tie went into a row only after 12 um of units, counted before each unit, so MNAB followed
+       11.2 um of units with no tie before it.
+     - A tie also goes in before a unit that would leave the middle between two ties more than
+       19 um from both (18.7 um for MNAB), and ``make layout`` measures every part of each active
+       with ``layout/latchup.py`` and refuses a GDS out of reach.
    * - KLayout reported EXTBlock spacing (EXTB.b) between neighbouring resistors of the bias cell.
      - The rows of passives used the 0.6 um device gap, and each EXTBlock grows 0.18 um beyond its resistor.
      - A 1.5 um gap between passives.

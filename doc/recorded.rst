@@ -692,16 +692,46 @@ Drawn OTA core
 --------------
 
 ``make layout`` draws the ota, cmfb and bias cells with ``layout/ota_core.tcl`` in
-Magic and adds EXTBlock over the rppd resistors (``layout/extblock.py``). Each cell
+Magic, adds EXTBlock over the rppd resistors (``layout/extblock.py``) and measures
+the latch-up reach of every cell (``layout/latchup.py``, below). Each cell
 is a stack of device rows. A channel of Metal2 tracks below a row takes the sources
 and drains, one above it takes the gates, and a net that is seen in more than one
 channel runs on a Metal3 trunk at the right edge. Every drawn unit keeps the
 schematic's finger width. The input pair is an ABBA array with a dummy at each
 end, the matched current sources are interleaved ABBA (M3 over two rows in the
 opposite order), and RZ, CC are placed in mirror order. Ties to VSS and VDDA sit
-in every row at least every 12 um. Clock and enable tracks lie next to their own
-row behind a supply track, and their trunks come first in the spine. ``make
-layout-png`` draws ``doc/ota_core.png`` from the GDS.
+in every row after at most 12 um of units, and also before any unit that would
+otherwise leave the middle between two ties more than 19 um from both. Clock and
+enable tracks lie next to their own row behind a supply track, and their trunks
+come first in the spine. ``make layout-png`` draws ``doc/ota_core.png`` from the
+GDS.
+
+The kit's rules LU.a and LU.b put every part of a MOS active within 20 um of a tie
+of its well or substrate. The kit's KLayout deck, which signoff's drc check runs,
+flags an active only when no part of it comes within 20 um of a tie, so a long
+active with ties near both ends passes there even when its middle is out of reach.
+``layout/latchup.py`` measures the farthest part of every active from its nearest
+tie, and ``make layout`` removes the GDS when a reach passes 20 um. Its figures on
+the drawn GDS of the present revision (``make layout``, ``build/gds/latchup.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - LU.a, PMOS to a VDDA tie (um)
+     - LU.b, NMOS to a VSS tie (um)
+   * - ota
+     - 14.573
+     - 12.568
+   * - cmfb
+     - 6.955
+     - 7.452
+   * - bias
+     - 14.031
+     - 18.696
+
+The bias cell's 18.696 um is the middle of MNAB, 15 fingers of 0.4/2 um in one
+unit 36 um long, with a tie on each side.
 
 Magic extracts every finger as its own transistor. The kit's model wants one
 instance with ng fingers and the summed junction areas, and single-finger

@@ -16,6 +16,9 @@ set track_pitch 0.7
 set trunk_pitch 0.8
 set device_gap 0.6
 set slot 0.38
+# The kit's latch-up rules LU.a and LU.b: every part of a MOS active within 20 um of a
+# tie of its well or substrate. Rows keep each part within 19 um, 1 um to spare.
+set tie_reach 19.0
 
 # geometry
 
@@ -273,7 +276,7 @@ proc quiet_order {nets} {
 
 # rows: list of {kind items}, kind nmos, pmos or passive, from the bottom up
 proc draw_cell {cell rows} {
-    global devices units ports drawing offset_x offset_y track_pitch trunk_pitch device_gap out_dir
+    global devices units ports drawing offset_x offset_y track_pitch trunk_pitch device_gap tie_reach out_dir
 
 
     # pass 1: sizes and terminals of each row, at the row's own origin
@@ -289,15 +292,27 @@ proc draw_cell {cell rows} {
         set height 0
         set terminals {}
         set items {}
+        # since_tie: from the last tie's right edge to the next unit's left edge;
+        # since_tall: the tallest unit since that tie
         set since_tie 0
+        set since_tall 0
         if {$kind ne "passive"} { set entries [concat [list [list tie $kind]] $entries [list [list tie $kind]]] }
         foreach entry $entries {
-            # a tie at least every 12 um keeps every device within the latch-up distance
-            if {$kind ne "passive" && $since_tie > 12 && ![string match tie* $entry]} {
-                set entry_list [list [list tie $kind] $entry]
-                set since_tie 0
-            } else {
-                set entry_list [list $entry]
+            set entry_list [list $entry]
+            if {$kind ne "passive" && ![string match tie* $entry]} {
+                lassign [item $entry $x 0] width tall
+                # A tie goes in first after 12 um of units, or where a tie right after this
+                # unit would leave the middle between the two ties more than tie_reach from both.
+                set span [expr {$since_tie + $width + $gap}]
+                set span_tall [expr {max($since_tall, $tall)}]
+                if {$since_tie > $gap && ($since_tie - $gap > 12 || hypot($span / 2, $span_tall) > $tie_reach)} {
+                    set entry_list [list [list tie $kind] $entry]
+                    set span [expr {$gap + $width + $gap}]
+                    set span_tall $tall
+                }
+                if {hypot($span / 2, $span_tall) > $tie_reach} {
+                    error "$cell: $entry is too wide for the ties at its sides to reach its middle"
+                }
             }
             foreach one $entry_list {
                 lassign [item $one $x 0] width tall found
@@ -306,7 +321,8 @@ proc draw_cell {cell rows} {
                 lappend terminals {*}$found
                 set height [expr {max($height, $tall)}]
                 set x [expr {$x + $width + $gap}]
-                set since_tie [expr {[string match tie* $one] ? 0 : $since_tie + $width + $gap}]
+                set since_tie [expr {[string match tie* $one] ? $gap : $since_tie + $width + $gap}]
+                set since_tall [expr {[string match tie* $one] ? 0 : max($since_tall, $tall)}]
             }
         }
         lappend layout [list $kind $items [expr {$x - $gap}] $height $terminals]

@@ -164,7 +164,7 @@ The project needs `signoff` (read `signoff help`), which runs every bench at eve
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf cells (comparator, ladder, release, mdac, ota, cmfb, bias), with a symbol for each and one for the stage (megra.sym) |
-| layout/ | the Magic script that draws the OTA core (ota, cmfb, bias), the EXTBlock step, the extraction configuration and the layout plot |
+| layout/ | the Magic script that draws the OTA core (ota, cmfb, bias), the EXTBlock step, the latch-up reach check, the extraction configuration and the layout plot |
 | spice/ | hand-written levels above them: sub-ADC, logic co-simulation, amplifier, stage top |
 | rtl/ | decode and switch-control logic, the stage's real-number model and the pipeline model |
 | flow/ | the OpenROAD flow of the logic: configuration, constraints and its script |
