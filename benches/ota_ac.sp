@@ -73,9 +73,8 @@ rdc_cmc_nc shift_nc cmc_cm 1e6 noisy=0
 * nodeset only seeds the solver; the solution is the circuit's own.
 .nodeset v(vbn_cm)=0.43 v(vbp_cm)=0.49 v(vctrl_cm)=0.5 v(cmc_cm)=0.49 v(vcmi_cm)=0.78 v(vcasn_cm)=0.6 v(vcasp_cm)=0.4
 * The amp gets the same guess. Every ac analysis solves the operating point
-* again, from the last solution, and without a guess there that failed at
-* fast_1p32V_m40C with the Miller capacitors halved, after the explicit op had
-* converged. With it every op of the deck, at each corner and with that fault
+* again, and without a guess there the first ac's op failed at fast_1p32V_m40C
+* with the Miller capacitors halved, after the explicit op had converged. With it every op of the deck, at each corner and with that fault
 * too, converged by source stepping, without the transient fallback.
 .nodeset v(xamp.vbn)=0.43 v(xamp.vbp)=0.49 v(xamp.vctrl)=0.5 v(xamp.cmc)=0.49 v(vcmi)=0.78 v(xamp.vcasn)=0.6 v(xamp.vcasp)=0.4
 

@@ -240,8 +240,8 @@ current design are in the README, from the sign-off run.
    * - With one VSS tie more in the bias cell, signoff no longer caught the planted fault
        ``miller_halved``: ota_ac at fast_1p32V_m40C gave no value ("Transient op failed, timestep
        too small"), although the phase margin fell to 37.0 to 42.0 degrees at the other corners.
-     - Each ac analysis solves the operating point again, starting from the last solution. The
-       explicit op converged by source stepping, but the op of the first ac analysis did not, nor
+     - Each ac analysis solves the operating point again. The explicit op converged by source
+       stepping, but the op of the first ac analysis did not (cause not traced further), nor
        its transient fallback; the deck gave a starting guess to the CM-loop copy only.
      - The amp in the loop gets the same nodeset as the copy. Every op of the deck then converged by
        source stepping at each corner, with and without the fault (31.7 to 42.0 degrees with it).

@@ -990,6 +990,25 @@ clean, and every overrange and function row met. It failed on three things.
 Clean-clone sign-off of the present revision
 --------------------------------------------
 
+The clean-clone ``.ci/run`` of commit d5bcba3 (empty HOME, no shared folder
+beside it) exited 0 in 46 min. ``signoff run signoff/megra.toml`` ended
+``SIGNOFF OPEN``, failing only on the four rows of ``signoff/pending``, and caught
+all three planted faults; ``signoff/ota_core.toml`` ended ``SIGNOFF PASS``. Its
+bias cell has one VSS tie more than that of commit 06b384e (drawn OTA core,
+above), and its ota_ac deck seeds the amp's operating point. Figures, extracted
+OTA core and the other cells schematic, for typ_1p20V_27C, slow_1p08V_85C,
+slow_1p08V_m40C and fast_1p32V_m40C: residue error 0.490, 0.470, 1.661 and
+0.468 mV; ota_phase_margin 64.63, 67.47, 66.83 and 61.34 deg; cm_settle 161.85,
+211.85, 236.85 and 161.85 ns; noise 266.1, 276.7, 229.8 and 255.0 uV; model
+against transistors 0.234, 0.288, 1.640 and 0.202 mV; supply_tone 0.096 to
+0.126 mV over five samples; power 4.061 mW. The benches took 15,954 CPU seconds
+(``make ci-time``, 40 runs). The clean-clone run of commit 364db1f, with the
+tie but not the seed, ended ``SIGNOFF FAIL`` on ``miller_halved``
+(``doc/failures.rst``).
+
+Clean-clone sign-off of commit 06b384e
+--------------------------------------
+
 The clean-clone ``.ci/run`` of commit 06b384e (empty HOME, no shared folder
 beside it, nothing else on the machine) exited 0 in 96 min 24 s:
 ``signoff run signoff/megra.toml`` ended ``SIGNOFF OPEN``, with only the four
